@@ -32,9 +32,9 @@ rsw2 bot x2 {rsw}
 cblock sa x1 10u
 
 xa1 x1 y1 vdd_amp 0 a1_amp
-xa2 x1 x2 z vb2 0 a2_stage
+xa2 x1 x2 z vb2 0 fs a2_stage
 xm3 y1 z vbp vdd_amp 0 m3_combiner
-xbias vb2 vbp vdd_bias 0 bias
+xbias vb2 vbp fs vdd_bias 0 bias
 cload z 0 0.5p
 iprobe 0 x1 dc 0 ac 0
 

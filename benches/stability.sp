@@ -20,7 +20,7 @@ vg2 g2 0 0
 vg3 g3 0 0
 xquada rf g0 g1 g2 g3 x1_0 x1_1 x1_2 x1_3 0 switch_quad_a
 xquadb s2 g0 g1 g2 g3 x2_0 x2_1 x2_2 x2_3 0 switch_quad_b
-xbias vb2 vbp vdd 0 bias
+xbias vb2 vbp fs vdd 0 bias
 
 * phases under test, with probes at the a1_amp ports
 vpx0 x1_0 xc0 0
@@ -37,10 +37,10 @@ xa1_2 x1_2 y1_2 vdd 0 a1_amp
 xa1_3 x1_3 y1_3 vdd 0 a1_amp
 
 * loads of every phase
-xa2_0 x1_0 x2_0 z0 vb2 0 a2_stage
-xa2_1 x1_1 x2_1 z1 vb2 0 a2_stage
-xa2_2 x1_2 x2_2 z2 vb2 0 a2_stage
-xa2_3 x1_3 x2_3 z3 vb2 0 a2_stage
+xa2_0 x1_0 x2_0 z0 vb2 0 fs a2_stage
+xa2_1 x1_1 x2_1 z1 vb2 0 fs a2_stage
+xa2_2 x1_2 x2_2 z2 vb2 0 fs a2_stage
+xa2_3 x1_3 x2_3 z3 vb2 0 fs a2_stage
 xm3_0 y1_0 z0 vbp vdd 0 m3_combiner
 xm3_1 y1_1 z1 vbp vdd 0 m3_combiner
 xm3_2 y1_2 z2 vbp vdd 0 m3_combiner

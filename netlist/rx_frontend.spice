@@ -13,10 +13,10 @@ xbuf3 lo270 li3 vdd_lo vss lo_buffer
 xdrv_b li0 li1 li2 li3 gb0 gb1 gb2 gb3 vdd_lo vss lo_driver_b
 xquad_b rfb gb0 gb1 gb2 gb3 x2_0 x2_1 x2_2 x2_3 vss switch_quad_b
 
-xcore rf_a li0 li1 li2 li3 x2_0 x2_1 x2_2 x2_3 vb2 vbp
+xcore rf_a li0 li1 li2 li3 x2_0 x2_1 x2_2 x2_3 vb2 vbp fs
 + out_ip out_qp out_in out_qn vdd vdd_lo vss rx_core
 
-xbias vb2 vbp vdd vss bias
+xbias vb2 vbp fs vdd vss bias
 
 * estimated wire loads, to be replaced by extraction
 * shared LO lines: about 150 um of met2 to both drivers

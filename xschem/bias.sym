@@ -16,6 +16,9 @@ L 4 40 -30 60 -30 {}
 T {vb2} 35 -36 0 1 0.15 0.15 {}
 B 5 57.5 -12.5 62.5 -7.5 {name=vbp dir=out}
 L 4 40 -10 60 -10 {}
+B 5 57.5 7.5 62.5 12.5 {name=fs dir=out}
+L 4 40 10 60 10 {}
+T {fs} 35 4 0 1 0.15 0.15 {}
 T {vbp} 35 -16 0 1 0.15 0.15 {}
 B 5 -62.5 7.5 -57.5 12.5 {name=vdd dir=inout}
 L 4 -60 10 -40 10 {}

@@ -131,6 +131,64 @@ Start-up faults that the bias survives
    failures, but they show that the start-up leg is not the only path out of
    the zero state during a slow ramp.
 
+In-channel noise from the M2 gate bias
+   Read at f_IF = 1 MHz, where a BLE channel lies, the NF estimate was
+   15.6 dB at tt and 15.1 dB at ss_hot (signoff sim, nf bench, f_if = 1 MHz,
+   schematic), 25.0 dB at 300 kHz and 11.2 dB at 2 MHz. At 1 MHz the output
+   noise was R_b at the M2 gate 43%, the flicker noise of M3 19%, and the
+   reference (mostly MN1) 27%, reaching vb2 and vbp through a 0.3 MHz
+   filter. R_b's noise at the gate falls as 1/(omega^2 R_b C_c^2), so C_c
+   went from 2 to 8 pF and R_b from 450 kohm to 2 Mohm, and the vbp filter
+   resistor from 100 kohm to 1 Mohm (a 30 kHz pole). M3 became four
+   4/0.5 native devices in series: the W/L of the old single 1/0.5 device
+   with 16 times its area, because the kit has no native bin beyond
+   L = 0.8 um at W = 0.42 um. The estimate at tt is now 10.4, 6.6, 5.9 and
+   5.6 dB at 0.3, 1, 2 and 10 MHz, and 7.6 dB at ss_hot and 1 MHz (signoff
+   sim, nf bench, f_if = 0.3, 1, 2 and 10 MHz, schematic). The M1 share of
+   the output noise stays between 0.4% and 3% at every corner.
+
+Slow bias nodes after power-up
+   With C_c and R_b at 16 us and the vbp filter at 5 us, the bias would
+   settle some 30 us after a 10 us supply ramp. The bias cell now holds a
+   fast-settling signal fs high for a few microseconds after the supply is
+   up (an RC timer of 1 Mohm and 8 pF into three inverters), and fs shorts
+   R_b at each M2 gate and the two filter resistors. Three faults were met
+   on the way, each in the startup bench. The timer's first inverter had a
+   standard PMOS, whose threshold near 1 V let the NMOS win at low supply,
+   so fs fell before the ramp ended; a strong lvt pull-up and a 4 um long
+   pull-down put its trip point near two thirds of the supply. The filter
+   resistor of vb2 was not shorted, so vb2 carried the four coupling
+   capacitors through 100 kohm (3.7 us) and was still 30 mV high when fs
+   fell. The switch across the vbp filter was first a PMOS with its gate at
+   0 V, which hardly conducts with vbp near 0.45 V at ss_cold; it is an
+   NMOS driven by fs. Settling is now at most 2.0 us after the ramp, read
+   in current (signoff sim, startup bench, four corners, schematic).
+
+Start-up read on the wrong nodes
+   The startup bench watched vb2 and vbp at 5% of their voltage (36 mV at
+   ss_cold), not the M2 gates behind R_b and C_c, which set I_M2. It now
+   gives each M2 the DC return that the running quad B gives it (a 100 ohm
+   bench resistor per baseband node) and reads I_M2 of every phase, the
+   reference current and the current of a copy of one Z source at vbp, each
+   to 5% of its final value.
+
+M3 starved under mismatch
+   M3's current is the difference of M2's current and the Z source's,
+   I_M3 = I_M2 - I_MPZ. I_M2 followed a two-unit replica of 1/0.15 devices
+   with about 10 mV of threshold mismatch (1 sigma) while M2 works near
+   gm/Id = 22 /V, so an offset of -21.8 mV took I_M3 from 36 to 15 uA at
+   ss_cold and the gain at -30 dBm rose 1.26 dB. In the m3_headroom bench
+   (one baseband phase with the bias, the compression row's input level,
+   40 seeded samples at ss_cold) that design let M3's current fall below a
+   fifth of its quiescent value in 6 of 40 samples (lowest 16%). M2 and its
+   replica are now the same 2/0.3 unit (24 and 8 of them), about 3 mV of
+   offset, and the Z source is four units instead of five, so that M3
+   carries about 40% of I_M2. The lowest of 40 samples is now 35%
+   (signoff sim, m3_headroom bench, ss_cold, 40 samples, schematic). The
+   bench's own gain-change figure moved by at most 0.3 dB in both designs,
+   because it leaves out the LO ripple at the baseband nodes, so the row
+   judges the current.
+
 Benches
 -------
 

@@ -93,15 +93,15 @@ C {devices/lab_pin.sym} 980 -350 0 0 {name=l71 lab=fs}
 C {devices/lab_pin.sym} 1020 -320 0 0 {name=l72 lab=vbp}
 C {devices/lab_pin.sym} 1020 -350 0 0 {name=l73 lab=vss}
 T {shorts RFP while fs is high, because RFP and CFP take about 5 us to settle; NMOS, because vbp sits near 0.45 V at ss_cold} 1060 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -700 0 0 {name=RT L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -700 0 0 {name=RT L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -730 0 0 {name=l74 lab=vdd}
 C {devices/lab_pin.sym} 0 -670 0 0 {name=l75 lab=nt}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l76 lab=vss}
-T {about 1 Mohm} 40 -720 0 0 0.2 0.2 {}
+T {about 2 Mohm} 40 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -700 0 0 {name=CT W=30 L=30 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -730 0 0 {name=l77 lab=nt}
 C {devices/lab_pin.sym} 150 -670 0 0 {name=l78 lab=vss}
-T {about 8 pF, so fs stays high for some 4 us after a 10 us supply ramp} 190 -720 0 0 0.2 0.2 {}
+T {about 8 pF, so fs stays high for at least 4 us after a 10 us supply ramp with res and cap low at -20 C} 190 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -760 0 0 {name=MTP1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -790 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 280 -760 0 0 {name=l80 lab=nt}

@@ -42,9 +42,21 @@ let t_step = t_bb / 400
 set t_stop = "$&t_stop"
 set t_start = "$&t_start"
 set t_step = "$&t_step"
+let t_mid = 8 * t_bb
+set t_mid = "$&t_mid"
 tran $t_step $t_stop $t_start $t_step
 let i_m3 = @m.xm3.xm3a.msky130_fd_pr__nfet_03v3_nvt[id]
 meas tran i_m3_min min i_m3
+
+* DC drift across the read window: the mean of its first and second halves
+meas tran z_first avg v(z) from=$t_start to=$t_mid
+meas tran z_second avg v(z) from=$t_mid to=$t_stop
+meas tran x1_first avg v(x1) from=$t_start to=$t_mid
+meas tran x1_second avg v(x1) from=$t_mid to=$t_stop
+let drift_z = abs(z_second - z_first)
+let drift_x1 = abs(x1_second - x1_first)
+let dc_drift_mv = 1e3 * ((drift_z gt drift_x1) * drift_z + (drift_z le drift_x1) * drift_x1)
+echo "dc_drift_mv = $&dc_drift_mv"
 let i_m3_min_ua = i_m3_min * 1e6
 let m3_share = i_m3_min_ua / $i_m3_dc
 echo "i_m3_min_ua = $&i_m3_min_ua"

@@ -151,7 +151,7 @@ Slow bias nodes after power-up
    With C_c and R_b at 16 us and the vbp filter at 5 us, the bias would
    settle some 30 us after a 10 us supply ramp. The bias cell now holds a
    fast-settling signal fs high for a few microseconds after the supply is
-   up (an RC timer of 1 Mohm and 8 pF into three inverters), and fs shorts
+   up (an RC timer of 2 Mohm and 8 pF into three inverters), and fs shorts
    R_b at each M2 gate and the two filter resistors. Three faults were met
    on the way, each in the startup bench. The timer's first inverter had a
    standard PMOS, whose threshold near 1 V let the NMOS win at low supply,
@@ -161,8 +161,12 @@ Slow bias nodes after power-up
    capacitors through 100 kohm (3.7 us) and was still 30 mV high when fs
    fell. The switch across the vbp filter was first a PMOS with its gate at
    0 V, which hardly conducts with vbp near 0.45 V at ss_cold; it is an
-   NMOS driven by fs. Settling is now at most 2.0 us after the ramp, read
-   in current (signoff sim, startup bench, four corners, schematic).
+   NMOS driven by fs. With a 1 Mohm timer resistor, fs fell only 0.35 us
+   after the ramp at ss, -20 C, 1.62 V with res and cap low, and the bias
+   took 14.1 us to settle; at 2 Mohm fs falls 4.6 to 20 us after the ramp
+   across the corners and crossings. Settling is now at most 2.0 us after
+   the ramp, read in current (signoff sim, startup bench, the four corners
+   and four crossings, schematic).
 
 Start-up read on the wrong nodes
    The startup bench watched vb2 and vbp at 5% of their voltage (36 mV at

@@ -85,9 +85,48 @@ def compression(small, large, f_if):
     for branch in ("i", "q"):
         before = gain_small[f"cg_{branch}_db"]
         after = gain_large[f"cg_{branch}_db"]
-        branches.append((before - after, before, after))
+        branches.append((abs(before - after), before - after, before, after))
+
+    # expansion counts as much as compression
     worst = max(branches)
-    return {"gain_small_db": worst[1], "gain_large_db": worst[2], "compression_db": worst[0]}
+    return {"gain_small_db": worst[2], "gain_large_db": worst[3], "compression_db": worst[0],
+            "compression_signed_db": worst[1]}
+
+
+def drift(time, values, tones):
+    """Mean over the second half of the window less the mean over the first, with the tones removed."""
+    count = window(time, tones)
+    values = np.asarray(values, dtype=float)
+    if values.shape != np.shape(time):
+        raise MeasurementError(f"{values.size} values for {np.size(time)} time points")
+    if not np.all(np.isfinite(values[:count])):
+        raise MeasurementError("waveform holds a value that is not finite")
+    time = np.asarray(time[:count], dtype=float)
+    values = values[:count]
+
+    # a half window holds half a period of f_if, so the tones are fitted with a ramp and taken out first
+    columns = [np.ones(count), time - time.mean()]
+    for frequency in tones:
+        phase = 2 * math.pi * frequency * time
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    level = values - basis[:, 2:] @ coefficients[2:]
+
+    half = count // 2
+    return float(level[count - half:].mean() - level[:half].mean())
+
+
+def dc_drift(runs, names, tones):
+    """Drift in mV of each named column, the larger of the runs, and the largest of all as dc_drift_mv."""
+    if not runs:
+        raise MeasurementError("no run to read the drift from")
+    figures = {}
+    for name in names:
+        drifts = [1e3 * drift(column(run, "time"), column(run, name), tones) for run in runs]
+        figures[f"drift_{name}_mv"] = max(drifts, key=abs)
+    figures["dc_drift_mv"] = max(abs(value) for value in figures.values())
+    return figures
 
 
 def available_power_dbm(emf, resistance=50.0):
@@ -124,3 +163,38 @@ def power(time, vdd, idd, iddlo, frequencies):
     if main + lo <= 0:
         raise MeasurementError("supply draws no power")
     return {"power_mw": 1e3 * (main + lo), "power_lo_share": lo / (main + lo)}
+
+
+def lo_stop(columns, period):
+    """Highest gate and supply voltages from tread on, with the clocks stopped at tstop."""
+    time = column(columns, "time")
+    vdd = constant(columns, "vdd")
+    start = constant(columns, "tread")
+    stop = constant(columns, "tstop")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time column is not increasing")
+    if not time[0] <= start < stop - 10 * period or not stop + 10 * period < time[-1]:
+        raise MeasurementError(f"read from {start:g} s and stop at {stop:g} s do not leave 10 LO periods "
+                               f"on each side within {time[0]:g} to {time[-1]:g} s")
+    read = time >= start
+    running = read & (time < stop)
+    stopped = time >= stop + period
+
+    figures = {}
+    for quad in ("a", "b"):
+        gates = [column(columns, f"g{quad}{phase}") for phase in range(4)]
+        for phase, gate in enumerate(gates):
+            high = gate[running] > vdd / 2
+            if high.all() or not high.any():
+                raise MeasurementError(f"gate {quad}{phase} does not switch before the stop")
+            if np.any(gate[stopped] > vdd / 2):
+                raise MeasurementError(f"gate {quad}{phase} still switches after the stop")
+        figures[f"vmax_g{quad}"] = max(float(gate[read].max()) for gate in gates)
+    rail = column(columns, "rail")
+    rail_lo = column(columns, "rail_lo")
+    figures["vmax_vdd"] = float(rail[read].max())
+    figures["vmax_lo"] = float(rail_lo[read].max())
+    figures["ring_lo_mv"] = 1e3 * (float(rail_lo[time >= stop].max()) - vdd)
+    figures["overshoot_mv"] = 1e3 * (max(figures[name] for name in ("vmax_ga", "vmax_gb", "vmax_vdd", "vmax_lo"))
+                                     - vdd)
+    return figures

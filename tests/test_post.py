@@ -25,6 +25,17 @@ def outputs(time, emf, gain_i_db, gain_q_db):
             "out_qn": 0.8 - q / 2, "emf": np.full(time.size, emf)}
 
 
+# drift in mV of each level over the 10 ns window, second half against the first
+DRIFTS = {"vb2": 0.5, "vbp": -0.8, "x1": 0.2, "x2": -0.1, "y1": 0.0, "z": 1.5}
+
+
+def levels(time, drifts):
+    """DC levels ramping to the drifts given, under the IF tone and LO ripple."""
+    span = 10e-9
+    ripple = cosine(time, 0.01, 80.0, F_IF) + cosine(time, 0.02, 0.0, F_LO) + cosine(time, 0.01, 30.0, 3 * F_LO)
+    return {name: 0.6 + 2e-3 * drift * time / span + ripple for name, drift in drifts.items()}
+
+
 @pytest.fixture
 def rx_dir(tmp_path):
     time = np.arange(0, 10e-9 + 2.5 * PS, 5 * PS)
@@ -42,8 +53,9 @@ def rx_dir(tmp_path):
         delay = (30 + 250 * phase) * PS
         data[f"ga{phase}"] = trapezoid(time, 1e-9, delay, 20 * PS, 200 * PS, 40 * PS)
         data[f"gb{phase}"] = trapezoid(time, 1e-9, delay, 20 * PS, 180 * PS, 40 * PS)
-    data.update({"idd": np.full(time.size, 1e-3), "iddlo": 9e-3 + cosine(time, 5e-3, 0.0, F_LO),
-                 "tha": np.full(time.size, 0.9), "thb": np.full(time.size, 0.6),
+    data.update({"idd": np.full(time.size, 1e-3), "iddlo": 9e-3 + cosine(time, 5e-3, 0.0, F_LO)})
+    data.update(levels(time, DRIFTS))
+    data.update({"emf": data.pop("emf"), "tha": np.full(time.size, 0.9), "thb": np.full(time.size, 0.6),
                  "vdd": np.full(time.size, 1.8)})
     write_wrdata(tmp_path / "rx.dat", data)
     return tmp_path
@@ -57,6 +69,8 @@ def test_rx(rx_dir):
         "power_mw": 18.0, "power_lo_share": 0.9,
         "window_a_min_ps": 230.0, "window_a_max_ps": 230.0, "gap_a_min_ps": 20.0, "edge_a_max_ps": 24.0,
         "window_b_min_ps": 220.0, "window_b_max_ps": 220.0, "gap_b_min_ps": 30.0, "edge_b_max_ps": 24.0,
+        "drift_vb2_mv": 0.5, "drift_vbp_mv": -0.8, "drift_x1_mv": 0.2, "drift_x2_mv": -0.1, "drift_y1_mv": 0.0,
+        "drift_z_mv": 1.5, "dc_drift_mv": 1.5,
     }
     assert list(result) == list(expected)
     for name, value in expected.items():
@@ -83,31 +97,116 @@ def test_rx_with_short_row_fails(rx_dir):
     path.write_text("\n".join(lines) + "\n")
     result = run_post("rx", rx_dir, ENVIRONMENT)
     assert result.returncode != 0
-    assert "rx.dat:101: 24 values for 25 columns" in result.stderr
+    assert "rx.dat:101: 30 values for 31 columns" in result.stderr
     assert result.stdout == ""
+
+
+def test_rx_without_a_level_fails(rx_dir):
+    path = rx_dir / "rx.dat"
+    lines = [line.split() for line in path.read_text().splitlines()]
+    column = lines[0].index("vbp")
+    path.write_text("\n".join(" ".join(fields[:column] + fields[column + 1:]) for fields in lines) + "\n")
+    result = run_post("rx", rx_dir, ENVIRONMENT)
+    assert result.returncode != 0
+    assert "no column vbp" in result.stderr
+    assert result.stdout == ""
+
+
+def compression_run(time, emf, gain_i_db, gain_q_db, drifts):
+    data = outputs(time, emf, gain_i_db, gain_q_db)
+    data.update(levels(time, drifts))
+    return data
 
 
 @pytest.fixture
 def compression_dir(tmp_path):
     time = np.arange(0, 20e-9 + 2.5 * PS, 5 * PS)
-    write_wrdata(tmp_path / "comp_small.dat", outputs(time, 0.0002, 22.0, 21.0))
-    write_wrdata(tmp_path / "comp_large.dat", outputs(time, 0.02, 21.2, 20.7))
+    write_wrdata(tmp_path / "comp_small.dat", compression_run(time, 0.0002, 22.0, 21.0, {**DRIFTS, "vbp": 0.3}))
+    write_wrdata(tmp_path / "comp_large.dat", compression_run(time, 0.02, 21.2, 20.7, {**DRIFTS, "x2": 2.5}))
     return tmp_path
 
 
 def test_compression(compression_dir):
     result = figures(run_post("compression", compression_dir, ENVIRONMENT))
-    assert result == pytest.approx({"gain_small_db": 22.0, "gain_large_db": 21.2, "compression_db": 0.8}, abs=1e-6)
+    # the levels ramp over 10 ns, so over the 20 ns window they drift twice as far
+    expected = {"gain_small_db": 22.0, "gain_large_db": 21.2, "compression_db": 0.8, "compression_signed_db": 0.8,
+                "drift_vb2_mv": 1.0, "drift_vbp_mv": -1.6, "drift_x1_mv": 0.4, "drift_x2_mv": 5.0,
+                "drift_y1_mv": 0.0, "drift_z_mv": 3.0, "dc_drift_mv": 5.0}
+    assert list(result) == list(expected)
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value, abs=1e-6), name
+
+
+@pytest.mark.parametrize("large_i, large_q, size, signed", [(22.3, 21.1, 0.3, -0.3), (21.9, 21.6, 0.6, -0.6)])
+def test_compression_of_an_expansion_is_positive(tmp_path, large_i, large_q, size, signed):
+    time = np.arange(0, 20e-9 + 2.5 * PS, 5 * PS)
+    write_wrdata(tmp_path / "comp_small.dat", compression_run(time, 0.0002, 22.0, 21.0, DRIFTS))
+    write_wrdata(tmp_path / "comp_large.dat", compression_run(time, 0.02, large_i, large_q, DRIFTS))
+    result = figures(run_post("compression", tmp_path, ENVIRONMENT))
+    assert result["compression_db"] == pytest.approx(size, abs=1e-6)
+    assert result["compression_signed_db"] == pytest.approx(signed, abs=1e-6)
 
 
 def test_compression_at_wrong_input_fails(compression_dir):
     result = run_post("compression", compression_dir, dict(ENVIRONMENT, SIGNOFF_P_COMP_DBM=-20))
     assert result.returncode != 0
     assert "not the -20 dBm" in result.stderr
+    result = run_post("compression", compression_dir,
+                      {key: value for key, value in ENVIRONMENT.items() if key != "SIGNOFF_F_LO"})
+    assert result.returncode != 0
+    assert "SIGNOFF_F_LO" in result.stderr
     (compression_dir / "comp_large.dat").unlink()
     result = run_post("compression", compression_dir, ENVIRONMENT)
     assert result.returncode != 0
     assert "comp_large.dat" in result.stderr
+
+
+@pytest.fixture
+def lo_stop_dir(tmp_path):
+    # read from 5 ns, stopped at 20 ns, on unevenly spaced time points as the simulator writes them
+    time = np.cumsum(np.tile([2 * PS, 3 * PS, 5 * PS], 4000))
+    time = time[time <= 40e-9]
+    running = time < 20e-9
+    columns = {"time": time}
+    for quad, top in (("a", 200), ("b", 180)):
+        for phase in range(4):
+            columns[f"g{quad}{phase}"] = trapezoid(time, 1e-9, (30 + 250 * phase) * PS, 20 * PS, top * PS, 40 * PS,
+                                                   high=1.86 if quad == "a" else 1.83) * running
+    columns["rail"] = 1.8 + 0.01 * np.exp(-(time - 21e-9) ** 2 / 1e-19)
+    # the start, before the read, rises higher than anything read
+    columns["rail_lo"] = 1.79 + 0.045 * np.exp(-(time - 20.5e-9) ** 2 / 1e-19) + 0.3 * (time < 3e-9)
+    columns.update({"vdd": np.full(time.size, 1.8), "tread": np.full(time.size, 5e-9),
+                    "tstop": np.full(time.size, 20e-9)})
+    write_wrdata(tmp_path / "lo_stop.dat", columns)
+    return tmp_path
+
+
+def test_lo_stop(lo_stop_dir):
+    result = figures(run_post("lo_stop", lo_stop_dir, ENVIRONMENT))
+    expected = {"vmax_ga": 1.86, "vmax_gb": 1.83, "vmax_vdd": 1.81, "vmax_lo": 1.835, "ring_lo_mv": 35.0,
+                "overshoot_mv": 60.0}
+    assert list(result) == list(expected)
+    assert result == pytest.approx(expected, abs=1e-4)
+
+
+def test_lo_stop_bad_inputs_fail(lo_stop_dir, tmp_path_factory):
+    result = run_post("lo_stop", lo_stop_dir, {key: value for key, value in ENVIRONMENT.items()
+                                               if key != "SIGNOFF_F_LO"})
+    assert result.returncode != 0
+    assert "SIGNOFF_F_LO" in result.stderr
+
+    result = run_post("lo_stop", tmp_path_factory.mktemp("empty"), ENVIRONMENT)
+    assert result.returncode != 0
+    assert "lo_stop.dat" in result.stderr
+
+    # a run that ends 4 ns after the stop
+    path = lo_stop_dir / "lo_stop.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) * 6 // 10]) + "\n")
+    result = run_post("lo_stop", lo_stop_dir, ENVIRONMENT)
+    assert result.returncode != 0
+    assert "10 LO periods" in result.stderr
+    assert result.stdout == ""
 
 
 # the held quad A switch reads nan, as the kit's native device can, and takes rext_a's noise

@@ -1,19 +1,28 @@
 * the receiver in its bench: package, four-phase clock, RF port, balun and loads
-* the deck sets t_lo, t_edge, f_rf and emf
+* the deck sets t_lo, t_edge, n_lo, f_rf and emf
 
-* supplies through the package
+* supplies and ground through the package, the board at node 0
 vsup sup 0 {vdd}
 lpkg sup sup_l 0.5n
 rpkg sup_l vdd 0.2
 vsup_lo sup_lo 0 {vdd}
 lpkg_lo sup_lo sup_lo_l 0.5n
 rpkg_lo sup_lo_l vdd_lo 0.2
+lpkg_ss 0 ss_l 0.5n
+rpkg_ss ss_l vss 0.2
 
-* four-phase bench clock, 50 ohm, width T/4 at VDD/2
-vclk0 c0 0 pulse(0 {vdd} {0.00 * t_lo} {t_edge} {t_edge} {t_lo / 4 - t_edge} {t_lo})
-vclk1 c1 0 pulse(0 {vdd} {0.25 * t_lo} {t_edge} {t_edge} {t_lo / 4 - t_edge} {t_lo})
-vclk2 c2 0 pulse(0 {vdd} {0.50 * t_lo} {t_edge} {t_edge} {t_lo / 4 - t_edge} {t_lo})
-vclk3 c3 0 pulse(0 {vdd} {0.75 * t_lo} {t_edge} {t_edge} {t_lo / 4 - t_edge} {t_lo})
+* four-phase bench clock, 50 ohm, width T/4 at VDD/2, n_lo pulses a phase (0 never stops)
+* Every phase is held high for the operating point and the first half period, so that
+* quad B gives X2 its DC path and the transient starts near its running state. The
+* pulses start one period late, which leaves their phase to the RF tone unchanged.
+vclk0 c0 h0 pulse(0 {vdd} {1.00 * t_lo} {t_edge} {t_edge} {t_lo / 4 - t_edge} {t_lo} {n_lo})
+vclk1 c1 h1 pulse(0 {vdd} {1.25 * t_lo} {t_edge} {t_edge} {t_lo / 4 - t_edge} {t_lo} {n_lo})
+vclk2 c2 h2 pulse(0 {vdd} {1.50 * t_lo} {t_edge} {t_edge} {t_lo / 4 - t_edge} {t_lo} {n_lo})
+vclk3 c3 h3 pulse(0 {vdd} {1.75 * t_lo} {t_edge} {t_edge} {t_lo / 4 - t_edge} {t_lo} {n_lo})
+vhold0 h0 0 pwl(0 {vdd} {t_lo / 2} {vdd} {t_lo / 2 + t_edge} 0)
+vhold1 h1 0 pwl(0 {vdd} {t_lo / 2} {vdd} {t_lo / 2 + t_edge} 0)
+vhold2 h2 0 pwl(0 {vdd} {t_lo / 2} {vdd} {t_lo / 2 + t_edge} 0)
+vhold3 h3 0 pwl(0 {vdd} {t_lo / 2} {vdd} {t_lo / 2 + t_edge} 0)
 rclk0 c0 lo0 50
 rclk1 c1 lo90 50
 rclk2 c2 lo180 50
@@ -26,10 +35,10 @@ xbal port s1 s2 balun
 vs1 s1 rfa 0
 vs2 s2 rfb 0
 
-xdut rfa rfb lo0 lo90 lo180 lo270 out_ip out_qp out_in out_qn vdd vdd_lo 0 rx_top
+xdut rfa rfb lo0 lo90 lo180 lo270 out_ip out_qp out_in out_qn vdd vdd_lo vss rx_top
 
-* next stage
-cl_ip out_ip 0 0.5p
-cl_qp out_qp 0 0.5p
-cl_in out_in 0 0.5p
-cl_qn out_qn 0 0.5p
+* next stage, on the chip's ground
+cl_ip out_ip vss 0.5p
+cl_qp out_qp vss 0.5p
+cl_in out_in vss 0.5p
+cl_qn out_qn vss 0.5p

@@ -1,0 +1,572 @@
+# sizes, as in build/netlist (w is the total width, as in the schematic)
+set sw_w 84;     set sw_l 0.5;    set sw_nf 14;    set sw_mult 1
+set drvp_w 46;   set drvp_nf 23;  set drvn_w 20;   set drvn_nf 10;  set drv_l 0.15
+set m1p_w 3;     set m1p_l 0.35;  set m1p_nf 1;    set m1p_mult 1
+set m1n_w 1;     set m1n_l 0.15;  set m1n_nf 1;    set m1n_mult 2
+set rf_l 13
+set m2_w 2;      set m2_l 0.3;    set m2_nf 1;     set m2_mult 24
+set mfs_w 0.42;  set mfs_l 0.5;   set mfs_kind nfet_01v8_lvt
+set m3_w 4;      set m3_l 0.5
+set mpz_w 1.5;   set mpz_l 2;     set mpz_nf 1;    set mpz_mult 4
+set rb_l 2000;   set rb_nx 59
+set cbb_units 4; set cc_units 4
+
+crashbackups stop
+drc off
+snap internal
+load rx_core
+
+# helpers
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [q [expr {min($x1, $x2)}]]um [q [expr {min($y1, $y2)}]]um \
+        [q [expr {max($x1, $x2)}]]um [q [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y {w 0.4}} { rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
+proc vwire {layer x y1 y2 {w 0.4}} { rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
+
+proc via {n x y {dx 0} {dy 0}} {
+    set x [q $x]; set y [q $y]
+    set s [dict get {1 0.13 2 0.14 3 0.16} $n]
+    box [q [expr {$x - $s - $dx}]]um [q [expr {$y - $s - $dy}]]um \
+        [q [expr {$x + $s + $dx}]]um [q [expr {$y + $s + $dy}]]um
+    sky130::via${n}_draw
+}
+
+proc pin {name layer x y {class inout}} {
+    set x [q $x]; set y [q $y]
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    box [q [expr {$x - 0.2}]]um [q [expr {$y - 0.2}]]um [q [expr {$x + 0.2}]]um [q [expr {$y + 0.2}]]um
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
+    port class $class
+}
+
+# place a kit device with its centre at cx cy
+proc put {inst gen cx cy args} {
+    box 0 0 0 0
+    magic::gencell sky130::$gen $inst {*}$args
+    select cell $inst
+    set def [instance list celldef $inst]
+    set ::def($inst) $def
+    select clear
+    if {![file exists $def.mag]} { writeall force $def }
+    set low_x 1e9; set low_y 1e9
+    set file [open $def.mag]
+    set layer ""
+    foreach line [split [read $file] \n] {
+        regexp {^<< (\S+) >>} $line -> layer
+        if {$layer ne "checkpaint" && [regexp {^rect (\S+) (\S+) \S+ \S+} $line -> a b]} {
+            set low_x [expr {min($low_x, $a)}]; set low_y [expr {min($low_y, $b)}]
+        }
+    }
+    close $file
+    set ::low($inst) [list $low_x $low_y]
+    move_to $inst $cx $cy
+}
+
+# a free spot, off the layout, for a device that is moved once its row is known
+proc park {} { return [expr {-1000.0 - 60 * [incr ::parked]}] }
+set parked 0
+
+# move moves the selection by the offset of the box, so the box is set on the cell first
+proc move_to {inst cx cy} {
+    select cell $inst
+    lassign [select bbox] x1 y1 x2 y2
+    box values $x1 $y1 $x2 $y2
+    move to [expr {round($cx * 200) - ($x2 - $x1) / 2}] [expr {round($cy * 200) - ($y2 - $y1) / 2}]
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    lassign $::low($inst) low_x low_y
+    set ::box($inst) [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+    set ::ctr($inst) [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+    set ::org($inst) [list [expr {($x1 - $low_x) / 200.0}] [expr {($y1 - $low_y) / 200.0}]]
+}
+
+proc wide {inst} { return [expr {[lindex $::box($inst) 2] - [lindex $::box($inst) 0]}] }
+proc high {inst} { return [expr {[lindex $::box($inst) 3] - [lindex $::box($inst) 1]}] }
+
+# rectangles of one layer of a generated cell, in the top cell's um
+proc shapes {inst layers} {
+    set def $::def($inst)
+    lassign $::org($inst) cx cy
+    set found {}
+    set layer ""
+    set file [open $def.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[lsearch -exact $layers $layer] >= 0 && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend found [list [expr {$cx + $a / 200.0}] [expr {$cy + $b / 200.0}] \
+                               [expr {$cx + $c / 200.0}] [expr {$cy + $d / 200.0}]]
+        }
+    }
+    close $file
+    return $found
+}
+
+# source and drain columns of a MOS device, left to right
+proc columns {inst} {
+    return [lsort -real -index 0 [shapes $inst {ndiffc pdiffc mvndiffc mvpdiffc}]]
+}
+
+# join the columns of one parity with via1 and a metal2 band in the upper or
+# lower half of the diffusion; returns the band
+proc band {inst parity half} {
+    set cols [columns $inst]
+    set top [lindex $cols 0 3]
+    set bottom [lindex $cols 0 1]
+    set cy [q [expr {($top + $bottom) / 2}]]
+    # wide metal2 needs 0.28 um, so wide bands keep a larger gap
+    set gap [expr {$top - $cy > 0.7 ? 0.2 : 0.16}]
+    if {$half eq "upper"} {
+        set y1 [expr {$cy + $gap}]; set y2 [expr {$top - 0.01}]
+    } elseif {$half eq "lower"} {
+        set y1 [expr {$bottom + 0.01}]; set y2 [expr {$cy - $gap}]
+    } else {
+        set y1 [expr {$cy - 0.13}]; set y2 [expr {$cy + 0.13}]
+    }
+    if {$y2 - $y1 < 0.259} {
+        error "$inst: fingers too narrow for two metal2 bands"
+    }
+    set xs {}
+    set i 0
+    foreach c $cols {
+        if {($parity eq "even" && $i % 2 == 0) || ($parity eq "odd" && $i % 2 == 1) ||
+            ($parity eq "first" && $i == 0) || ($parity eq "last" && $i == [llength $cols] - 1)} {
+            set x [q [expr {([lindex $c 0] + [lindex $c 2]) / 2}]]
+            box [q [expr {$x - 0.13}]]um [q $y1]um [q [expr {$x + 0.13}]]um [q $y2]um
+            sky130::via1_draw
+            lappend xs $x
+        }
+        incr i
+    }
+    set x1 [expr {[lindex $xs 0] - 0.13}]
+    set x2 [expr {[lindex $xs end] + 0.13}]
+    rect m2 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
+    return [list $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]]
+}
+
+# metal1 strap over the gate contacts; both rows of contacts are joined on the
+# left of the device; returns the metal2 pad of via1 at x (top or bottom side)
+proc gate {inst side x} {
+    set pads [shapes $inst polycont]
+    set col0 [lindex [columns $inst] 0]
+    set cy [expr {([lindex $col0 1] + [lindex $col0 3]) / 2}]
+    set left [expr {[lindex $col0 0] - 0.5}]
+    set rows {}
+    foreach s {1 -1} {
+        set sel {}
+        foreach p $pads {
+            if {([lindex $p 1] - $cy) * $s > 0} { lappend sel $p }
+        }
+        if {[llength $sel] == 0} continue
+        set px1 [expr {[lindex [lsort -real -index 0 $sel] 0 0] - 0.06}]
+        set px2 [expr {[lindex [lsort -real -index 2 $sel] end 2] + 0.06}]
+        set py [expr {([lindex $sel 0 1] + [lindex $sel 0 3]) / 2}]
+        lappend rows [list $s $px1 $px2 $py]
+    }
+    if {[llength $rows] == 2} {
+        foreach r $rows {
+            lassign $r s px1 px2 py
+            rect m1 $left [expr {$py - 0.115}] $px2 [expr {$py + 0.115}]
+        }
+        rect m1 $left [lindex $rows 1 3] [expr {$left + 0.2}] [lindex $rows 0 3]
+    } else {
+        lassign [lindex $rows 0] s px1 px2 py
+        rect m1 $px1 [expr {$py - 0.115}] $px2 [expr {$py + 0.115}]
+    }
+    foreach r $rows {
+        lassign $r s px1 px2 py
+        if {($s > 0 && $side eq "top") || ($s < 0 && $side eq "bottom")} {
+            set yv [expr {$py + $s * 0.335}]
+            rect m1 [expr {$x - 0.18}] [expr {$py - 0.115 * $s}] [expr {$x + 0.18}] [expr {$yv + 0.13 * $s}]
+            via 1 $x $yv
+            return [list [expr {$x - 0.13}] [expr {$yv - 0.18}] [expr {$x + 0.13}] [expr {$yv + 0.18}]]
+        }
+    }
+    error "no gate contact on the $side of $inst"
+}
+
+# lowest contact row (with its metal1) of a guard ring drawn with viagb
+proc ring_bottom {inst} {
+    lassign $::org($inst) cx cy
+    set best {}
+    foreach r [shapes $inst viali] {
+        if {[lindex $r 1] < $cy && ($best eq "" || [lindex $r 1] < [lindex $best 1])} { set best $r }
+    }
+    return $best
+}
+
+# resistor ends (metal1), lower one first; snake ends on li get mcon and metal1
+proc res_ends {inst} {
+    set ends [shapes $inst viali]
+    if {[llength $ends] < 2} {
+        set ends {}
+        foreach c [shapes $inst xpolycontact] {
+            lassign $c x1 y1 x2 y2
+            set xm [expr {($x1 + $x2) / 2}]
+            set ym [expr {($y1 + $y2) / 2}]
+            rect viali [expr {$xm - 0.085}] [expr {$ym - 0.6}] [expr {$xm + 0.085}] [expr {$ym + 0.6}]
+            rect m1 [expr {$xm - 0.145}] [expr {$ym - 0.66}] [expr {$xm + 0.145}] [expr {$ym + 0.66}]
+            lappend ends [list [expr {$xm - 0.145}] [expr {$ym - 0.66}] [expr {$xm + 0.145}] [expr {$ym + 0.66}]]
+        }
+    }
+    return [lsort -real -index 1 $ends]
+}
+
+# from a metal2 shape, a stub at its centre height to x, via2, and a metal3 drop to y
+proc hook {shape x y} {
+    lassign $shape x1 y1 x2 y2
+    set ym [expr {($y1 + $y2) / 2}]
+    set h [expr {max(0.36, $y2 - $y1)}]
+    if {$x < $x1} {
+        rect m2 [expr {$x - 0.2}] [expr {$ym - $h / 2}] $x2 [expr {$ym + $h / 2}]
+    } elseif {$x > $x2} {
+        rect m2 $x1 [expr {$ym - $h / 2}] [expr {$x + 0.2}] [expr {$ym + $h / 2}]
+    }
+    via 2 $x $ym
+    vwire m3 $x $ym $y
+    via 2 $x $y
+}
+
+# from a metal1 shape, the same through via1
+proc hook1 {shape x y} {
+    lassign $shape x1 y1 x2 y2
+    set ym [expr {($y1 + $y2) / 2}]
+    if {$x < $x1 || $x > $x2} {
+        rect m1 [expr {min($x, $x1)}] [expr {$ym - 0.15}] [expr {max($x, $x2)}] [expr {$ym + 0.15}]
+    }
+    via 1 $x $ym
+    hook [list [expr {$x - 0.13}] [expr {$ym - 0.18}] [expr {$x + 0.13}] [expr {$ym + 0.18}]] $x $y
+}
+
+# finger width and fingers of each half of a device split for common centroid
+proc halves {w nf mult} {
+    if {($nf * $mult) % 2 == 0} {
+        return [list [expr {double($w) / $nf}] [expr {$nf * $mult / 2}]]
+    }
+    return [list [expr {double($w) / $nf / 2}] [expr {$nf * $mult}]]
+}
+
+# floorplan (um): phases 0 and 180 take the left two slices and 90 and 270 the right two,
+# so that each A1 pair sits between its own slices
+set slice 72.0
+set slot {0 0 1 2 2 1 3 3}
+set phases {0 1 2 3}
+set cap_w 30
+set cap_pitch [expr {$cap_w + 1.5}]
+set cap_h [expr {$cap_w + 0.4}]
+set caps_top [expr {(max($cbb_units, $cc_units) - 1) * $cap_pitch + $cap_h}]
+set rb_y [expr {$caps_top + 23.0}]
+set dev_y [expr {$rb_y + 31.0}]
+set c3 [expr {$dev_y + 5.0}]
+set width [expr {4 * $slice}]
+set mid [expr {$width / 2}]
+
+# buses in the channel above the slice devices: the lower ones are reached from the
+# slices and the upper ones from the A1 pairs, so that lines from below and above never meet
+set y_out [expr {$c3 + 0.0}]
+set y_vbp [expr {$c3 + 0.8}]
+set y_fs [expr {$c3 + 1.6}]
+set y_vdd_low [expr {$c3 + 2.6}]
+set y_y1 [list [expr {$c3 + 3.8}] [expr {$c3 + 4.6}] [expr {$c3 + 5.4}] [expr {$c3 + 6.2}]]
+set y_vss [expr {$c3 + 7.4}]
+set y_vdd [expr {$c3 + 9.1}]
+set y_vb2 [expr {$dev_y - 6.0}]
+
+# A1 row and the x1 buses above it take their heights from the feedback resistors
+foreach k $phases {
+    put rf$k sky130_fd_pr__res_high_po_1p41 [park] 0 l $rf_l
+}
+set a1_y [expr {$c3 + 11.0 + [high rf0] / 2}]
+set x1_bus [expr {$a1_y + [high rf0] / 2 + 2.6}]
+
+# quad A: two rows of four half switches around the rf line, rows in reverse order
+lassign [halves $sw_w $sw_nf $sw_mult] sw_fw sw_half
+set order_top {0 1 2 3}
+set order_bottom {3 2 1 0}
+for {set i 0} {$i < 4} {incr i} {
+    put sw_t$i sky130_fd_pr__nfet_03v3_nvt [park] 0 w $sw_fw l $sw_l nf $sw_half m 1 topc 1 botc 0
+    put sw_b$i sky130_fd_pr__nfet_03v3_nvt [park] 0 w $sw_fw l $sw_l nf $sw_half m 1 topc 0 botc 1
+}
+set quad_pitch [expr {[wide sw_t0] + 1.1}]
+set row_off [expr {[high sw_t0] / 2 + 1.05}]
+set quad_y [expr {$x1_bus + 4.7 + $row_off + [high sw_t0] / 2}]
+for {set i 0} {$i < 4} {incr i} {
+    set ux [expr {$mid + ($i - 1.5) * $quad_pitch}]
+    set ux_col($i) $ux
+    move_to sw_t$i $ux [expr {$quad_y + $row_off}]
+    move_to sw_b$i $ux [expr {$quad_y - $row_off}]
+}
+
+# lo_driver_a: one column per phase, pmos over nmos
+set drvp_fw [expr {double($drvp_w) / $drvp_nf}]
+set drvn_fw [expr {double($drvn_w) / $drvn_nf}]
+set drv_y [expr {$quad_y + $row_off + [high sw_t0] / 2 + 14.6}]
+foreach k $phases {
+    put dp$k sky130_fd_pr__pfet_01v8 [park] 0 w $drvp_fw l $drv_l nf $drvp_nf m 1 viagb 100
+    put dn$k sky130_fd_pr__nfet_01v8 [park] 0 w $drvn_fw l $drv_l nf $drvn_nf m 1 viagb 100
+}
+set drv_pitch [expr {max([wide dp0], [wide dn0]) + 1.8}]
+foreach k $phases {
+    set dx [expr {$mid + ($k - 1.5) * $drv_pitch}]
+    set drv_x($k) $dx
+    move_to dn$k $dx $drv_y
+    move_to dp$k $dx [expr {$drv_y + ([high dn$k] + [high dp$k]) / 2 + 1.85}]
+}
+
+# amplifier slices: caps, bias resistor, devices
+set m2_fingers [expr {$m2_nf * $m2_mult}]
+set m2_fw [expr {double($m2_w) / $m2_nf}]
+set mpz_fingers [expr {$mpz_nf * $mpz_mult}]
+set mpz_fw [expr {double($mpz_w) / $mpz_nf}]
+set rb_seg [expr {($rb_l - 0.147 * ($rb_nx - 1)) / $rb_nx}]
+foreach k $phases {
+    set sx [expr {[dict get $slot $k] * $slice}]
+    set slice_x($k) $sx
+    for {set u 0} {$u < $cc_units} {incr u} {
+        put cc${k}_$u sky130_fd_pr__cap_mim_m3_1 [expr {$sx + 17}] [expr {$u * $cap_pitch + $cap_h / 2}] w $cap_w l $cap_w
+    }
+    for {set u 0} {$u < $cbb_units} {incr u} {
+        put cbb${k}_$u sky130_fd_pr__cap_mim_m3_1 [expr {$sx + 53}] [expr {$u * $cap_pitch + $cap_h / 2}] w $cap_w l $cap_w
+    }
+    put rb$k sky130_fd_pr__res_high_po_0p35 [expr {$sx + 36}] $rb_y w 0.35 l [q $rb_seg] nx $rb_nx snake 1
+    put mfs$k sky130_fd_pr__$mfs_kind [expr {$sx + 5}] $dev_y w $mfs_w l $mfs_l nf 1 topc 1 botc 0
+    put m2_$k sky130_fd_pr__nfet_01v8_lvt [park] $dev_y w $m2_fw l $m2_l nf $m2_fingers topc 1 botc 0
+    move_to m2_$k [expr {$sx + 16 + [wide m2_$k] / 2}] $dev_y
+    put m3_$k sky130_fd_pr__nfet_03v3_nvt [park] $dev_y w $m3_w l $m3_l nf 4 topc 1 botc 0
+    move_to m3_$k [expr {[lindex $box(m2_$k) 2] + 3.0 + [wide m3_$k] / 2}] $dev_y
+    put mpz$k sky130_fd_pr__pfet_01v8_lvt [park] $dev_y w $mpz_fw l $mpz_l nf $mpz_fingers topc 1 botc 0 viagb 100
+    move_to mpz$k [expr {$sx + 48.5 + [wide mpz$k] / 2}] $dev_y
+    if {[lindex $box(m3_$k) 2] > $sx + 44.8 || [lindex $box(mpz$k) 2] > $sx + 70} {
+        error "slice $k: M2, M3 and MPZ no longer fit beside the C_bb line"
+    }
+}
+
+# A1 pairs (0, 180 and 90, 270): input devices in ABBA order between the two resistors
+lassign [halves $m1n_w $m1n_nf $m1n_mult] m1n_fw m1n_half
+lassign [halves $m1p_w $m1p_nf $m1p_mult] m1p_fw m1p_half
+foreach {a b} {0 2 1 3} {
+    set ax [expr {($slice_x($a) + $slice_x($b)) / 2 + $slice / 2}]
+    set i 0
+    foreach k [list $a $b $b $a] {
+        set n [expr {$i < 2 ? "a" : "b"}]
+        put m1n${k}$n sky130_fd_pr__nfet_01v8_lvt [park] $a1_y w $m1n_fw l $m1n_l nf $m1n_half topc 1 botc 0 viagb 100
+        put m1p${k}$n sky130_fd_pr__pfet_01v8_lvt [park] $a1_y w $m1p_fw l $m1p_l nf $m1p_half topc 1 botc 0 viagb 100
+        incr i
+    }
+    set a1_pitch [expr {max([wide m1n${a}a], [wide m1p${a}a]) + 1.7}]
+    set i 0
+    foreach k [list $a $b $b $a] {
+        set n [expr {$i < 2 ? "a" : "b"}]
+        move_to m1n${k}$n [expr {$ax - 3.2 - (3 - $i) * $a1_pitch}] $a1_y
+        move_to m1p${k}$n [expr {$ax + 4.4 + $i * $a1_pitch}] $a1_y
+        incr i
+    }
+    move_to rf$a [expr {$ax - 8.6 - 3 * $a1_pitch}] $a1_y
+    move_to rf$b [expr {$ax + 9.8 + 3 * $a1_pitch}] $a1_y
+    if {[lindex $box(rf$a) 0] < $ax - 25.5 || [lindex $box(rf$b) 2] > $ax + 35} {
+        error "A1 pair $a, $b reaches the C_bb line of its slices"
+    }
+}
+
+# buses are drawn last, over the extent of their taps
+proc tap {name x} { lappend ::taps($name) $x }
+set bus_y(vb2) $y_vb2;  set bus_w(vb2) 0.4
+set bus_y(out) $y_out;  set bus_w(out) 0.4
+set bus_y(vbp) $y_vbp;  set bus_w(vbp) 0.4
+set bus_y(vss) $y_vss;  set bus_w(vss) 1.0
+set bus_y(vdd) $y_vdd;  set bus_w(vdd) 1.0
+set bus_y(vdd_low) $y_vdd_low;  set bus_w(vdd_low) 1.0
+set bus_y(fs) $y_fs;    set bus_w(fs) 0.4
+foreach k $phases {
+    set bus_y(y1_$k) [lindex $y_y1 $k]; set bus_w(y1_$k) 0.4
+    set bus_y(x1_$k) [expr {$x1_bus + $k * 0.8}]; set bus_w(x1_$k) 0.4
+    set bus_y(ga_$k) [expr {[lindex $box(sw_t0) 3] + 1.2 + $k * 0.8}]; set bus_w(ga_$k) 0.4
+}
+set bus_y(dvss) [expr {[lindex $box(dn0) 1] - 2.4}];   set bus_w(dvss) 1.0
+set bus_y(vdd_lo) [expr {[lindex $box(dp0) 3] + 2.4}]; set bus_w(vdd_lo) 1.0
+
+proc link {shape name x} {
+    hook $shape $x $::bus_y($name)
+    tap $name $x
+}
+proc link1 {shape name x} {
+    hook1 $shape $x $::bus_y($name)
+    tap $name $x
+}
+
+# quad A: rf between the rows, baseband down, gates up
+set rf_x1 1e9; set rf_x2 -1e9
+for {set i 0} {$i < 4} {incr i} {
+    set ux $ux_col($i)
+    set kt [lindex $order_top $i]
+    set kb [lindex $order_bottom $i]
+    set rf_top [band sw_t$i odd lower]
+    set x_top [band sw_t$i even upper]
+    set rf_bottom [band sw_b$i odd upper]
+    set x_bottom [band sw_b$i even lower]
+    rect m2 [lindex $rf_top 0] [lindex $rf_bottom 1] [lindex $rf_top 2] [lindex $rf_top 3]
+    set rf_x1 [expr {min($rf_x1, [lindex $rf_top 0])}]
+    set rf_x2 [expr {max($rf_x2, [lindex $rf_top 2])}]
+    link $x_top x1_$kt [expr {$ux - 2.4}]
+    link $x_bottom x1_$kb [expr {$ux - 0.8}]
+    link [gate sw_t$i top [expr {$ux + 0.8}]] ga_$kt [expr {$ux + 0.8}]
+    link [gate sw_b$i bottom [expr {$ux + 2.4}]] ga_$kb [expr {$ux + 2.4}]
+}
+hwire m2 $rf_x1 $rf_x2 $quad_y 1.0
+pin rf_a m2 [expr {$rf_x1 + 0.3}] $quad_y
+
+# lo_driver_a
+foreach k $phases {
+    set dx $drv_x($k)
+    set n_out [band dn$k even upper]
+    set n_vss [band dn$k odd lower]
+    set p_vdd [band dp$k even upper]
+    set p_out [band dp$k odd lower]
+    rect m2 [lindex $n_vss 0] $bus_y(dvss) [lindex $n_vss 2] [lindex $n_vss 3]
+    set ring [ring_bottom dn$k]
+    foreach x [list [expr {$dx - 1.5}] [expr {$dx + 1.5}]] {
+        via 1 $x [expr {([lindex $ring 1] + [lindex $ring 3]) / 2}]
+    }
+    tap dvss [lindex $n_vss 0]
+    tap dvss [lindex $n_vss 2]
+    link $p_out ga_$k [expr {$dx + 2.5}]
+    via 2 [expr {$dx + 2.5}] [expr {([lindex $n_out 1] + [lindex $n_out 3]) / 2}]
+    link $p_vdd vdd_lo [expr {$dx + 5.0}]
+    link $p_vdd vdd_lo [expr {$dx + 0.5}]
+    link1 [ring_bottom dp$k] vdd_lo [expr {$dx - 5.0}]
+    set g_p [gate dp$k top [expr {$dx - 2.5}]]
+    set g_n [gate dn$k top [expr {$dx - 2.5}]]
+    hook $g_n [expr {$dx - 2.5}] [expr {([lindex $g_p 1] + [lindex $g_p 3]) / 2}]
+    set top [expr {$bus_y(vdd_lo) + 2.0}]
+    hook $g_p [expr {$dx - 2.5}] $top
+    pin lo_in$k m3 [expr {$dx - 2.5}] $top input
+}
+
+# amplifier slices
+set y_tab [expr {$caps_top + 1.5}]
+foreach k $phases {
+    set sx $slice_x($k)
+    set x_g [expr {$sx + 11.0}]
+    set x_x1 [expr {$sx + 45.5}]
+
+    # caps: C_c on the left (top plate to the M2 gate), C_bb on the right; the
+    # bottom plate of each unit reaches metal4 only in a strip along its right side
+    lassign $box(cc${k}_0) cc_x1 - cc_x2
+    lassign $box(cbb${k}_0) cbb_x1 - cbb_x2
+    for {set u 0} {$u < $cc_units} {incr u} {
+        set cy [lindex $ctr(cc${k}_$u) 1]
+        rect m4 [expr {$cc_x2 - 0.5}] [expr {$cy - 5}] [expr {$cbb_x1 + 1.4}] [expr {$cy + 5}]
+        if {$u > 0} {
+            rect m4 [expr {$cc_x1 + 1}] [expr {$cy - $cap_pitch / 2 - 1.75}] [expr {$cc_x1 + 7}] [expr {$cy - $cap_w / 2 + 1}]
+            rect m3 $cc_x1 [expr {$cy - $cap_pitch / 2 - 0.55}] $cc_x2 [expr {$cy - $cap_h / 2 + 0.2}]
+        }
+    }
+    for {set u 1} {$u < $cbb_units} {incr u} {
+        set cy [lindex $ctr(cbb${k}_$u) 1]
+        rect m4 [expr {$cbb_x1 + 19}] [expr {$cy - $cap_pitch / 2 - 1.75}] [expr {$cbb_x1 + 25}] [expr {$cy - $cap_w / 2 + 1}]
+        rect m3 $cbb_x1 [expr {$cy - $cap_pitch / 2 - 0.55}] $cbb_x2 [expr {$cy - $cap_h / 2 + 0.2}]
+    }
+    rect m3 [expr {$cbb_x1 + 3}] -1.6 [expr {$cbb_x2 - 3}] 0.5
+    set cc_top [expr {[lindex $ctr(cc${k}_[expr {$cc_units - 1}]) 1] + $cap_w / 2 - 1.6}]
+    set cbb_top [expr {[lindex $ctr(cbb${k}_[expr {$cbb_units - 1}]) 1] + $cap_w / 2 - 1.6}]
+    rect m4 [expr {$x_g - 0.5}] $cc_top [expr {$x_g + 0.5}] [expr {$y_tab + 0.4}]
+    via 3 $x_g $y_tab 0.1 0.1
+    rect m4 [expr {$x_x1 - 0.5}] $cbb_top [expr {$x_x1 + 0.5}] [expr {$y_tab + 0.4}]
+    via 3 $x_x1 $y_tab 0.1 0.1
+    vwire m3 $x_x1 $y_tab $bus_y(x1_$k)
+    via 2 $x_x1 $bus_y(x1_$k)
+    tap x1_$k $x_x1
+
+    # bias resistor: lower end to the M2 gate, upper end to vb2
+    lassign [res_ends rb$k] rb_low rb_high
+    hook1 $rb_low $x_g $y_tab
+    link1 $rb_high vb2 [expr {([lindex $rb_high 0] + [lindex $rb_high 2]) / 2}]
+
+    # M2: drain up to out, source to the x2 port
+    lassign $box(m2_$k) bx1 by1 bx2 by2
+    set m2_out [band m2_$k even upper]
+    set m2_src [band m2_$k odd lower]
+    hook [gate m2_$k top [expr {$bx1 + 1.4}]] $x_g $y_tab
+    link $m2_out out [lindex $ctr(m2_$k) 0]
+    rect m2 [lindex $m2_src 2] [lindex $m2_src 1] [expr {$bx2 + 1.5}] [lindex $m2_src 3]
+    pin x2_$k m2 [expr {$bx2 + 1.2}] [expr {([lindex $m2_src 1] + [lindex $m2_src 3]) / 2}]
+
+    # fast-settling switch across R_b
+    lassign $box(mfs$k) fx1 fy1 fx2 fy2
+    hook [band mfs$k last center] $x_g $y_tab
+    link [band mfs$k first center] vb2 [expr {$fx1 - 0.3}]
+    link [gate mfs$k top [lindex $ctr(mfs$k) 0]] fs [lindex $ctr(mfs$k) 0]
+
+    # M3 stack and its pmos source
+    lassign $box(m3_$k) mx1 my1 mx2 my2
+    link [band m3_$k first upper] vdd_low [expr {$mx1 - 0.3}]
+    link [band m3_$k last lower] out [expr {$mx2 + 0.3}]
+    link [gate m3_$k top [lindex $ctr(m3_$k) 0]] y1_$k [lindex $ctr(m3_$k) 0]
+    lassign $box(mpz$k) px1 py1 px2 py2
+    link [band mpz$k even upper] vdd_low [expr {$px1 - 0.3}]
+    link [band mpz$k odd lower] out [expr {$px2 + 0.3}]
+    link [gate mpz$k top [lindex $ctr(mpz$k) 0]] vbp [lindex $ctr(mpz$k) 0]
+    link1 [ring_bottom mpz$k] vdd_low [expr {$px1 + 1.3}]
+    set out_bus($k) $taps(out)
+    unset taps(out)
+}
+
+# A1: gates up to x1, drains down to y1
+foreach k $phases {
+    foreach n {a b} {
+        foreach {dev supply} {m1n vss m1p vdd} {
+            set inst $dev$k$n
+            lassign $box($inst) ix1 iy1 ix2 iy2
+            set ix [lindex $ctr($inst) 0]
+            link [band $inst even upper] $supply [expr {$ix1 - 0.3}]
+            link [band $inst odd lower] y1_$k [expr {$ix2 + 0.3}]
+            link [gate $inst top $ix] x1_$k $ix
+            link1 [ring_bottom $inst] $supply $ix
+        }
+    }
+    lassign [res_ends rf$k] rf_low rf_high
+    set rx [lindex $ctr(rf$k) 0]
+    link1 $rf_low y1_$k $rx
+    link1 $rf_high x1_$k $rx
+}
+
+# supplies at the edges: cap bottom plates and grounds on the left, the two vdd buses on the right
+set edge -3.0
+rect m3 $edge -3.0 [expr {$width + 1}] -1.5
+vwire m3 $edge -3.0 $bus_y(dvss) 1.0
+foreach name {vss dvss} {
+    via 2 $edge $bus_y($name) 0.2 0.2
+    tap $name $edge
+}
+set edge [expr {$width + 2.0}]
+vwire m3 $edge $y_vdd_low $y_vdd 1.0
+foreach name {vdd vdd_low} {
+    via 2 $edge $bus_y($name) 0.2 0.2
+    tap $name $edge
+}
+
+# buses
+foreach name [array names taps] {
+    set xs [lsort -real $taps($name)]
+    hwire m2 [expr {[lindex $xs 0] - 0.4}] [expr {[lindex $xs end] + 0.4}] $bus_y($name) $bus_w($name)
+}
+foreach k $phases {
+    set xs [lsort -real $out_bus($k)]
+    hwire m2 [expr {[lindex $xs 0] - 0.4}] [expr {[lindex $xs end] + 0.4}] $y_out
+    pin out$k m2 [expr {[lindex $xs end] + 0.2}] $y_out output
+}
+foreach {name class} {vb2 input vbp input fs input vdd inout vss inout} {
+    pin $name m2 [expr {[lindex [lsort -real $taps($name)] 0] - 0.2}] $bus_y($name) $class
+}
+pin vdd_lo m2 [expr {[lindex [lsort -real $taps(vdd_lo)] 0] - 0.2}] $bus_y(vdd_lo) inout
+
+# write
+select top cell
+writeall force
+gds write rx_core.gds
+quit -noprompt

@@ -28,21 +28,4 @@ xa1_3 x1_3 y1_3 vdd vss a1_amp
 xa2_3 x1_3 x2_3 out3 vb2 vss fs a2_stage
 xm3_3 y1_3 out3 vbp vdd vss m3_combiner
 
-* estimated wire loads, to be replaced by the extracted core
-* LO lines: about 60 um of met2 from driver to switch
-cw_ga0 ga0 vss 8f
-cw_ga1 ga1 vss 8f
-cw_ga2 ga2 vss 8f
-cw_ga3 ga3 vss 8f
-* RF node: the common drain of the quad and its feed
-cw_rf rf_a vss 20f
-* baseband nodes: quad to A1 and to the M2 gate coupling
-cw_x1_0 x1_0 vss 10f
-cw_x1_1 x1_1 vss 10f
-cw_x1_2 x1_2 vss 10f
-cw_x1_3 x1_3 vss 10f
-cw_y1_0 y1_0 vss 5f
-cw_y1_1 y1_1 vss 5f
-cw_y1_2 y1_2 vss 5f
-cw_y1_3 y1_3 vss 5f
 .ends rx_core

@@ -62,6 +62,67 @@ Noise bench without the supply decoupling
    of effective switch resistance at ss_hot). The decoupling is now its own
    subcircuit, rx_decap, used by rx_top and by the noise bench.
 
+No timing margin in the LO windows
+   The LO timing bench (benches/lo_timing.sp: the LO path alone with both
+   quads and their loads) read quad A's window at 55% of VDD as 75.7 ps at
+   ss_hot, 100.7 ps at tt and 102.8 ps with a -0.39 ps gap at the fast hot
+   crossing (ff, 85 C, 1.98 V, res and cap high), and quad B's at 30% as 73.7
+   ps at ss_hot (signoff sim, lo_timing bench, schematic). The pulse at the
+   shared buffer's output was 100 ps wide at tt and 82 ps at ss_hot. Stage by
+   stage, stages 2 to 5 each lost about 5 ps at ss_hot against 1 ps at tt, and
+   in both polarities, while a 150 ps pulse lost only about 1 ps a stage at
+   ss_hot and an ideal supply changed nothing: the stages do not settle within
+   a 100 ps pulse at ss_hot. Fixes below; the figures are from signoff's
+   lo_timing decks run by ngspice with trial cells in place of the leaf
+   netlists, and the kept design from signoff sim.
+
+Next-phase cut through an inverter (attempt 1)
+   Ending each quad A window on the next phase's start, through a small
+   inverter of that phase's input and an NMOS on this gate, made the windows
+   nearly corner-independent (a spread of about 7 ps), but 113 to 125 ps wide:
+   the cut takes one stage more than the rise (27 ps for the inverter and 26
+   ps for the cut NMOS at tt, against 30 ps for the rise), and the parity of
+   the stages forbids matching them. Closing 20 ps needed an inverter and a
+   cut device about twice as fast, at 1.7 mW more at tt already at the sizes
+   tried. Dropped.
+
+Diode cut with the old chain (attempt 2)
+   A diode-connected NMOS from each quad A gate to the next phase's driver
+   input ends the window as soon as that input falls, because the gate follows
+   the input down to a threshold above it, and its charge goes into the input
+   instead of to ground. Quad A's windows spread by about 5 ps over the
+   corners at no cost in power. With the old chain the 82 ps input pulse at
+   ss_hot left the gate's high level at 0.88 V with a 60 um diode, under the
+   0.89 V threshold, so the window at 55% vanished. Fix: lvt pull-downs in the
+   odd stages of lo_buffer (1, 3 and 5), which widen the chain's low pulse to
+   108 to 122 ps at every corner, so that it no longer depends on the
+   unsettled edges; the diode then cuts at every corner. Quad A's windows are
+   now 89.3 to 96.1 ps with gaps of 6.4 ps or more.
+
+Quad B follows the chain's pulse (attempt 3)
+   Quad B's 30% threshold lies near the diode's own threshold, and its pull-up
+   is still on when the next phase starts, so a cut cannot end its window:
+   quad B's window is the input pulse plus its skew, and every size moved it
+   about twice as far at ss_hot as at tt. Tried and dropped: the pull-up fed
+   from the previous phase's input (gate swing 0.56 to 1.5 V, windows 37 to 83
+   ps); two inverters ahead of the pull-up (contention, 5 mW more); a
+   pfet_01v8_lvt pull-up (3 to 5 mW more and too wide); a pull-up under 20 um
+   (the gate reached 0.96 V at ss_hot, 82 ps); lvt diodes of 64 to 80 um (they
+   load the gate: 85 ps at ss_hot, 93 to 115 ohm). Kept: pull-up 22 um,
+   pull-down 28 um and a 40 um lvt diode on the wide chain, 89.0 to 97.6 ps
+   with gaps of 4.9 ps or more, and 4.2 ps in the worst of 40 mismatch samples
+   at the fast hot crossing (signoff sim, lo_timing bench, schematic). The
+   receiver draws 28.9 mW at tt (signoff sim, rx bench, with the schematic
+   core), the NF estimate is 6.97 dB at ss_hot, and the gates peak at 1.93 V
+   at ff_cold.
+
+Replica switches broke the phase symmetry
+   Replica switches for the effective resistance, hung on quad A's X1_0 in a
+   trial bench, made adjacent phases alternate by up to 4 ps at the slow
+   corners after 30 periods. The LO bench loads every phase alike and reads 30
+   periods after the start, when the package has rung down: after 12 periods
+   the phases still differed by 0.5 ps.
+
 Baseband amplifiers and bias
 ----------------------------
 
@@ -261,3 +322,145 @@ CPU time
    one pinned core. The first setting (300 ns, reltol 1e-4, 2 ps) took about
    four times as long and moved the gain by 0.02 dB and S11 by 0.1 dB at tt.
 
+Transient started with quad B open
+   The rx and compression transients started from an operating point with
+   every clock low. Quad B was open, X2 floated to 0.56 V, M2 carried no
+   current and every output sat at VDD. When the clocks started, the fall of
+   Z kicked vbp through the gate capacitance of MPZ by 8 mV, and the bias
+   filter was still pulling it back in the read window, where Z drifted by
+   1.55 mV between the halves (signoff sim, rx bench, tt, schematic). With
+   the slower vbp filter that followed, vbp stayed 7.9 mV under its
+   operating point through the window but drifted only 0.07 mV across it, so
+   the drift alone no longer showed the fault. Every clock is now held high
+   for the operating point and the first half period, so that quad B gives
+   X2 its DC return and the levels start at their running values. The
+   pulses start one period late, which keeps their phase to the RF tone. In
+   a 400 ns run at tt, vbp stays within 0.1 mV of its operating point from
+   2 ns on, and the largest drift in the rx bench is 0.02 mV. With this and
+   the ground package below, the ss_cold transient took 64 s of CPU on one
+   pinned core, against 59 s before.
+
+Drift read under the IF tone
+   Each half of the 100 ns window holds half a period of f_if, so the plain
+   difference of the half means reads the IF tone at Z as a drift of several
+   millivolts. The IF harmonics are therefore fitted over the whole window
+   together with a ramp and taken out before the half means. The first four
+   LO harmonics are taken out too, because their leakage into the ramp fit
+   read 0.14 mV on Y1 at tt where the level drifts by less than 0.01 mV.
+
+Chip ground without its package
+   The bench tied the chip's vss to the board ground while vdd and vdd_lo
+   came through the package. vss now has its own 0.5 nH and 0.2 ohm, the
+   output loads sit on it, and the port, balun and bench clocks, which come
+   from off the chip, stay on the board ground. The gate, rail and baseband
+   levels are read against vss, since against the board vdd_lo read 1.817 V
+   at tt on a rail that never exceeded 1.80 V across the chip. At tt the
+   package moved the gain by 0.02 dB and S11 by 0.04 dB (signoff sim, rx
+   bench, schematic).
+
+Signed compression figure
+   The compression figure was the gain drop, so an expansion read as a
+   negative figure that met the row's maximum by its sign alone. The figure
+   is now the size of the gain change of the worse branch in either
+   direction, and the signed change is printed beside it (positive for
+   compression).
+
+Supply ring at an LO stop
+   benches/lo_stop.sp runs the receiver for 100 LO periods and stops the
+   clocks low. At ff_cold the 15.8 mA of vdd_lo stops within a period, and
+   vdd_lo rises 46 mV above VDD (signoff sim, lo_stop bench, schematic) and
+   rings at 0.6 GHz with a Q near 4. vdd shares the vss package and rises
+   42 mV. A lumped model of the two package legs and the present decoupling
+   gives 43 mV, and with the same split of the decoupling no damping resistor
+   takes the first peak below 43 mV, because it is set by the current and by
+   sqrt(L/C) of the 1 nH loop. The decoupling is therefore kept. The switch
+   gates reach 2.068 V, but 80 mV of their excess over VDD is there while the
+   LO runs, from the final driver stages rather than the supply.
+
+Layout
+------
+
+The core (rx_core) is drawn by a Magic script from the kit's device
+generators and built by ``make layout``. Its sizes are variables at the top of
+the script, and the rows, pitches and bus heights follow the generated cells,
+so a change of W, nf or mult is one edit. The script stops with a message
+where a change no longer fits a slice.
+
+Four amplifier slices sit side by side, phases 0 and 180 on the left and 90
+and 270 on the right. Each slice holds its C_c and C_bb stacks at the bottom,
+R_b above them, then M2, M3 and its PMOS source. The A1 devices of each
+differential pair sit between the slices of that pair, with M1N and M1P each
+split in two halves in ABBA order between the two feedback resistors. Quad A
+is placed above them with lo_driver_a on top. Each switch is drawn as two
+halves in two rows, 0 1 2 3 over 3 2 1 0, with the rf line between the rows,
+so that all four phases share one centroid and every half has the same rf and
+gate wiring. The halves at the row ends see one neighbour, the others two.
+
+The figures below come from ``signoff run signoff/core.toml`` on the
+extracted layout, and the capacitances from its extracted netlist.
+
+=================================  ==========================
+Item                               Result
+=================================  ==========================
+Size                               294 x 270 um (79,365 um2)
+DRC, KLayout deck and Magic        no violation
+LVS                                64 devices, 19 ports match
+Wiring capacitance                 3.69 pF
+Core gain, S1 to I and Q (dB)      25.30 tt, 27.73 ss_hot, 25.05 ff_cold
+=================================  ==========================
+
+The core row holds the gain from S1 to the weaker of the differential I and
+Q outputs to at least 21.2 dB, the sum of the plan's budgets at tt from S1 to
+X1, X1 to Z and the differential output. The schematic core gives 25.05 dB at
+tt in the same bench (signoff sim, --schematic).
+
+================  ===========================  =====================
+Net               Extracted total (fF)         Estimated wire load
+================  ===========================  =====================
+rf_a              85 (55 of it to x1_0..3)     20 fF
+ga0 to ga3        38 to 40                     8 fF
+x1_0 to x1_3      765 to 768 (415 to vss)      10 fF
+y1_0 to y1_3      20 to 22                     5 fF
+================  ===========================  =====================
+
+Most of the x1 capacitance is the bottom plate of C_c, which is put on x1
+rather than on the M2 gate, where it would divide the coupled signal.
+
+Terminals placed from the wrong generated cell
+   ``instance list celldef`` returns the cell of the selected instance, not
+   of the one named, so the terminals of the feedback resistors were read
+   from another cell and LVS found them unconnected. The cell name is now
+   taken while the instance is selected.
+
+Origin of generated cells offset
+   The generated cells hold a checkpaint rectangle far outside their
+   drawing, which shifted the origin computed from the cell's extent. That
+   layer is now skipped. Cells with a tap row on one side or a single row of
+   gate contacts are not centred on their diffusion, so the band heights are
+   taken from the contact columns, not from the cell's centre.
+
+Instances lost when generated on one spot
+   Devices generated at one point before their row was known were merged,
+   and ``move to`` moves the selection by the offset of the box, not of the
+   selection. Each device is now generated at its own spot off the layout,
+   and the box is set on the cell before it is moved.
+
+Phases shorted through the A1 rows
+   A misread phase-to-slice table put both A1 pairs over lines of the slices,
+   and the y1 tracks of a pair shared one height. LVS found x1, y1 and vdd as
+   one net. The tracks now have their own heights, and the channel above the
+   slices is split so that lines from the slices end on its lower buses and
+   lines from the A1 pairs on its upper ones (vdd has a bus in each part).
+
+R_b extracted 1% long
+   The kit's snake extracts 0.147 um longer at each bend than the sum of its
+   segments, and the first cut of 59 segments read 2020.1 um. The segment
+   length now subtracts that, and R_b extracts as 2000.01 um.
+
+Spacing errors in the first DRC run
+   Via boxes centred on half-grid points came out 0.255 um wide, the two
+   stubs of a single-finger device overshot each other (0.13 um of metal2),
+   the two bands of the wide switches and drivers were 0.22 um apart where
+   wide metal2 needs 0.28 um, and the fs line ran 0.2 um from an M1P tap
+   line. Centres are now snapped, stubs end at their own terminal, wide bands
+   keep 0.3 um, and fs moved to the lower buses.

@@ -113,3 +113,89 @@ def held_resistance(vg, g, v_on):
     if conductance <= 0:
         raise MeasurementError(f"switch does not conduct at {v_on:g} V")
     return 1 / conductance
+
+
+def _cyclic_charge(t, i, span):
+    """Cumulative charge of a current repeated with period span, with the closing sample appended."""
+    t = np.append(t, t[0] + span)
+    i = np.append(i, i[0])
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
+    return t, charge
+
+
+def _charge_between(t, charge, start, stop):
+    """Charge from start to stop, both inside the window; a stop before start wraps around it."""
+    begin = np.interp(start, t, charge)
+    end = np.interp(stop, t, charge)
+    return np.where(stop >= start, end - begin, charge[-1] - begin + end)
+
+
+def _following(first, later, span):
+    """For each moment in first, the next moment in later, unwrapped past the window's end."""
+    index = np.searchsorted(later, first)
+    return later[index % len(later)] + span * (index >= len(later))
+
+
+def input_capacitance(time, source, current, f_lo):
+    """Capacitance of an input driven by a pulse source through a resistor.
+
+    For every edge of the source voltage, the charge that the source's current carries
+    from the start of that edge to the start of the next one, divided by the source's
+    swing: charge over swing, with whatever the input's Miller part draws after the edge.
+    An edge starts where the straight line through its 20% and 80% points leaves the
+    level it comes from. Returns the rising and falling edges' capacitances, one per
+    period, as positive numbers."""
+    if len(source) != len(time) or len(current) != len(time):
+        raise MeasurementError("source, current and time columns differ in length")
+    t, v, span = _periodic(time, source, f_lo)
+    _, i, _ = _periodic(time, current, f_lo)
+    periods = round(span * f_lo)
+    if not np.all(np.isfinite(v)) or not np.all(np.isfinite(i)):
+        raise MeasurementError("source voltage or current is not finite")
+    if np.ptp(v) <= 0:
+        raise MeasurementError("source voltage does not move")
+    low, high = _levels(v)
+    swing = high - low
+
+    rises20, falls20 = crossings(t, v, low + 0.2 * swing, span)
+    rises80, falls80 = crossings(t, v, low + 0.8 * swing, span)
+    if not len(rises20) == len(falls20) == len(rises80) == len(falls80) == periods:
+        raise MeasurementError(f"source has {len(rises20)} rising and {len(falls20)} falling edges "
+                               f"in {periods} LO periods")
+    rise_start = rises20 - (_following(rises20, rises80, span) - rises20) / 3
+    fall_start = falls80 - (_following(falls80, falls20, span) - falls80) / 3
+
+    # each edge runs until the next edge of the other sense
+    grid, charge = _cyclic_charge(t - t[0], i, span)
+    rise_start, fall_start = np.sort((rise_start - t[0]) % span), np.sort((fall_start - t[0]) % span)
+    q_rise = _charge_between(grid, charge, rise_start, _following(rise_start, fall_start, span) % span)
+    q_fall = _charge_between(grid, charge, fall_start, _following(fall_start, rise_start, span) % span)
+    return np.abs(q_rise) / swing, np.abs(q_fall) / swing
+
+
+def lo_timing_figures(time, gates_a, gates_b, threshold_a, threshold_b, sources, currents, f_lo):
+    """Windows, gaps and edges of both quads in ps, and each LO input's capacitance in fF."""
+    if len(sources) != 4 or len(currents) != 4:
+        raise MeasurementError(f"{len(sources)} clock sources and {len(currents)} currents, expected 4 each")
+    figures = {}
+    edges, gaps = [], []
+    for quad, gates, threshold in (("a", gates_a, threshold_a), ("b", gates_b, threshold_b)):
+        timing = lo_timing(time, gates, threshold, f_lo)
+        figures[f"window_{quad}_min_ps"] = 1e12 * timing["window_min"]
+        figures[f"window_{quad}_max_ps"] = 1e12 * timing["window_max"]
+        figures[f"gap_{quad}_min_ps"] = 1e12 * timing["gap_min"]
+        figures[f"edge_{quad}_max_ps"] = 1e12 * timing["edge_max"]
+        edges.append(timing["edge_max"])
+        gaps.append(timing["gap_min"])
+    figures["edge_max_ps"] = 1e12 * max(edges)
+    figures["gap_min_ps"] = 1e12 * min(gaps)
+    # adjacent phases of neither quad conduct together
+    figures["no_overlap"] = 1.0 if min(gaps) > 0 else 0.0
+
+    largest = []
+    for index, (source, current) in enumerate(zip(sources, currents)):
+        rise, fall = input_capacitance(time, source, current, f_lo)
+        largest.append(max(float(rise.max()), float(fall.max())))
+        figures[f"lo_cin{index}_ff"] = 1e15 * largest[-1]
+    figures["lo_cin_max_ff"] = 1e15 * max(largest)
+    return figures

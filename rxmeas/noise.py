@@ -52,18 +52,30 @@ def held_switch_noise(densities, held, ratio):
     The kit's thick-oxide switch models can give a fully-on device negative channel noise
     (nan in the plot, or too little). A held switch is in series with a reference resistor of
     ratio times its held resistance, so its thermal noise is the reference's divided by ratio.
-    held maps a device name substring to the reference resistor's name substring.
+    held maps a device name substring to the reference resistor's name substring. A switch
+    drawn as several devices (the fingers of an extracted layout) is a tuple of substrings,
+    each naming one of them; their noise together is replaced.
     """
     result = dict(densities)
-    for switch_text, reference_text in held.items():
-        switches = [name for name in densities if switch_text.lower() in name.lower()]
+    for switch_texts, reference_text in held.items():
+        if isinstance(switch_texts, str):
+            switch_texts = (switch_texts,)
+        switches = []
+        for text in switch_texts:
+            found = [name for name in densities if text.lower() in name.lower()]
+            if len(found) != 1:
+                raise MeasurementError(f"{text} must name one device, not {len(found)}")
+            switches += found
+        if len(set(switches)) != len(switches):
+            raise MeasurementError(f"{', '.join(switch_texts)} name one device twice")
         references = [name for name in densities if reference_text.lower() in name.lower()]
-        if len(switches) != 1 or len(references) != 1:
-            raise MeasurementError(f"{switch_text} and {reference_text} must each name one device, "
-                                   f"not {len(switches)} and {len(references)}")
+        if len(references) != 1:
+            raise MeasurementError(f"{reference_text} must name one device, not {len(references)}")
         reference = densities[references[0]]
         if not math.isfinite(reference):
             raise MeasurementError(f"reference {references[0]} has no finite noise")
+        for name in switches:
+            result[name] = 0.0
         result[switches[0]] = reference / math.sqrt(ratio)
     unknown = sorted(name for name, value in result.items() if not math.isfinite(value))
     if unknown:

@@ -4,14 +4,25 @@ import sys
 
 from rxmeas import MeasurementError
 from rxmeas.files import environment, read_scalars, read_wrdata, run_directory
-from rxmeas.lo import effective_resistance, held_resistance, lo_timing
+from rxmeas.lo import effective_resistance, held_resistance, lo_timing, lo_timing_figures
 from rxmeas.noise import device_densities, dsb_nf_db, held_noise, held_switch_noise
-from rxmeas.transient import (admittance, available_power_dbm, compression, constant,
-                              conversion_gain, power, reflection, window)
+from rxmeas.netlist import read_subckt, transistors
+from rxmeas.transient import (admittance, available_power_dbm, compression, constant, conversion_gain,
+                              dc_drift, lo_stop, power, reflection, window)
 
 RX_COLUMNS = ["time", "port", "ref", "out_ip", "out_in", "out_qp", "out_qn", "s1", "s2", "is1", "is2",
-              "ga0", "ga1", "ga2", "ga3", "gb0", "gb1", "gb2", "gb3", "idd", "iddlo", "emf", "tha", "thb", "vdd"]
-OUTPUT_COLUMNS = ["time", "out_ip", "out_in", "out_qp", "out_qn", "emf"]
+              "ga0", "ga1", "ga2", "ga3", "gb0", "gb1", "gb2", "gb3", "idd", "iddlo",
+              "x1", "x2", "y1", "z", "vb2", "vbp", "emf", "tha", "thb", "vdd"]
+OUTPUT_COLUMNS = ["time", "out_ip", "out_in", "out_qp", "out_qn", "x1", "x2", "y1", "z", "vb2", "vbp", "emf"]
+LO_TIMING_COLUMNS = ["time", "ga0", "ga1", "ga2", "ga3", "gb0", "gb1", "gb2", "gb3",
+                     "c0", "c1", "c2", "c3", "i0", "i1", "i2", "i3", "iddlo", "tha", "thb", "vdd"]
+LO_STOP_COLUMNS = ["time", "ga0", "ga1", "ga2", "ga3", "gb0", "gb1", "gb2", "gb3", "rail", "rail_lo",
+                   "vdd", "tread", "tstop"]
+
+# DC levels of phase 0 whose drift is printed, and the harmonics of f_if and f_lo taken out first
+DRIFT_LEVELS = ["vb2", "vbp", "x1", "x2", "y1", "z"]
+DRIFT_IF_HARMONICS = 3
+DRIFT_LO_HARMONICS = 4
 
 # device name substrings in the held-phase noise bench
 SOURCE = ["rnsrc"]
@@ -21,6 +32,12 @@ M2 = ["xdut.xcore.xa2_0.xm2."]
 # each held-on switch and its series resistor rext, three held switch resistances
 HELD_SWITCHES = {"xdut.xcore.xquad_a.xms0.": "rext_a", "xdut.xquad_b.xms0.": "rext_b"}
 HELD_RATIO = 3
+
+# the drawn core is one flat extracted netlist, so its devices are found by their nets
+CORE = "xdut.xcore."
+NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
+NMOS_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PMOS_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 COMPRESSION_INPUT_TOLERANCE_DB = 0.1
 
@@ -51,11 +68,19 @@ def rx(arguments):
         figures[f"window_{quad}_max_ps"] = 1e12 * timing["window_max"]
         figures[f"gap_{quad}_min_ps"] = 1e12 * timing["gap_min"]
         figures[f"edge_{quad}_max_ps"] = 1e12 * timing["edge_max"]
+
+    figures.update(dc_drift([data], DRIFT_LEVELS, drift_tones(f_lo, f_if)))
     return figures
+
+
+def drift_tones(f_lo, f_if):
+    return ([harmonic * f_if for harmonic in range(1, DRIFT_IF_HARMONICS + 1)]
+            + [harmonic * f_lo for harmonic in range(1, DRIFT_LO_HARMONICS + 1)])
 
 
 def compression_bench(arguments):
     directory = run_directory()
+    f_lo = environment("SIGNOFF_F_LO")
     f_if = environment("SIGNOFF_F_IF")
     p_comp = environment("SIGNOFF_P_COMP_DBM")
     small = read_wrdata(directory / "comp_small.dat", OUTPUT_COLUMNS)
@@ -66,7 +91,36 @@ def compression_bench(arguments):
         raise MeasurementError(f"large input is {applied:.2f} dBm, not the {p_comp:g} dBm of the corner")
     if available_power_dbm(constant(small, "emf")) >= applied:
         raise MeasurementError("small input is not smaller than the large input")
-    return compression(small, large, f_if)
+    figures = compression(small, large, f_if)
+    figures.update(dc_drift([small, large], DRIFT_LEVELS, drift_tones(f_lo, f_if)))
+    return figures
+
+
+def lo_stop_bench(arguments):
+    directory = run_directory()
+    f_lo = environment("SIGNOFF_F_LO")
+    data = read_wrdata(directory / "lo_stop.dat", LO_STOP_COLUMNS)
+    return lo_stop(data, 1 / f_lo)
+
+
+def drawn_core_groups(cells):
+    """Name substrings of quad A's held switch, its four switches, M1 and M2 of phase 0 in an
+    extracted rx_core, or None where rx_core is the schematic."""
+    devices = read_subckt(cells, "rx_core")
+    if any(model.lower() == "switch_quad_a" for _, _, model in devices):
+        return None
+
+    def names(instances):
+        return tuple(f"{CORE}{instance.lower()}." for instance in instances)
+
+    switches = []
+    for phase in range(4):
+        switches += transistors(devices, NATIVE, f"ga{phase}", ("rf_a", f"x1_{phase}"))
+    return {"held": names(transistors(devices, NATIVE, "ga0", ("rf_a", "x1_0"))),
+            "switch": names(switches),
+            "m1": names(transistors(devices, NMOS_LVT, "x1_0", ("y1_0", "vss"))
+                        + transistors(devices, PMOS_LVT, "x1_0", ("y1_0", "vdd"))),
+            "m2": names(transistors(devices, NMOS_LVT, "xa2_0_g", ("out0", "x2_0")))}
 
 
 def nf(arguments):
@@ -87,8 +141,17 @@ def nf(arguments):
             gates["time"], gates[f"g{quad}0"], table["vg"], table["g"], 1 / f_lo)
     figures["rsw_eff"] = (figures["rsw_eff_a"] + figures["rsw_eff_b"]) / 2
 
-    densities = held_switch_noise(device_densities(noise, f_if), HELD_SWITCHES, HELD_RATIO)
-    held = held_noise(densities, arguments.source, arguments.switch, arguments.m1, arguments.m2)
+    groups = {"switch": arguments.switch, "m1": arguments.m1, "m2": arguments.m2}
+    held_switches = dict(HELD_SWITCHES)
+    drawn = drawn_core_groups(directory / "cells.spice")
+    if drawn:
+        for group in groups:
+            groups[group] = [text for text in groups[group] if not text.startswith(CORE)] + list(drawn[group])
+        held_switches = {key: value for key, value in held_switches.items() if not key.startswith(CORE)}
+        held_switches[drawn["held"]] = "rext_a"
+
+    densities = held_switch_noise(device_densities(noise, f_if), held_switches, HELD_RATIO)
+    held = held_noise(densities, arguments.source, groups["switch"], groups["m1"], groups["m2"])
     if scalars["balun_loss_db"] < 0:
         raise MeasurementError(f"balun_loss_db = {scalars['balun_loss_db']:g} is negative")
     loss = 10 ** (scalars["balun_loss_db"] / 10)
@@ -106,7 +169,23 @@ def nf_mismatch(arguments):
     return figures
 
 
-BENCHES = {"rx": rx, "compression": compression_bench, "nf": nf, "nf_mismatch": nf_mismatch}
+def lo_timing_bench(arguments):
+    directory = run_directory()
+    f_lo = environment("SIGNOFF_F_LO")
+    data = read_wrdata(directory / "lo_timing.dat", LO_TIMING_COLUMNS)
+    time = data["time"]
+    figures = lo_timing_figures(
+        time, [data[f"ga{phase}"] for phase in range(4)], [data[f"gb{phase}"] for phase in range(4)],
+        constant(data, "tha"), constant(data, "thb"),
+        [data[f"c{phase}"] for phase in range(4)], [data[f"i{phase}"] for phase in range(4)], f_lo)
+    count = window(time, [f_lo])
+    supply = constant(data, "vdd")
+    figures["power_lo_mw"] = 1e3 * supply * float(data["iddlo"][:count].mean())
+    return figures
+
+
+BENCHES = {"rx": rx, "compression": compression_bench, "lo_stop": lo_stop_bench, "nf": nf,
+           "nf_mismatch": nf_mismatch, "lo_timing": lo_timing_bench}
 
 
 def _substrings(text):
@@ -121,6 +200,8 @@ def parse(argv):
     benches = parser.add_subparsers(dest="bench", required=True)
     benches.add_parser("rx")
     benches.add_parser("compression")
+    benches.add_parser("lo_stop")
+    benches.add_parser("lo_timing")
     for name in ("nf", "nf_mismatch"):
         bench = benches.add_parser(name)
         for option, default in (("source", SOURCE), ("switch", SWITCH), ("m1", M1), ("m2", M2)):

@@ -220,6 +220,44 @@ SOURCE_SIDE = 13.0
 AMPLIFIER = 10.0
 
 
+SCHEMATIC_CORE = """.subckt rx_core rf_a lo_in0 lo_in1 lo_in2 lo_in3 x2_0 x2_1 x2_2 x2_3 vb2 vbp fs
++ out0 out1 out2 out3 vdd vdd_lo vss
+xquad_a rf_a ga0 ga1 ga2 ga3 x1_0 x1_1 x1_2 x1_3 vss switch_quad_a
+xa1_0 x1_0 y1_0 vdd vss a1_amp
+.ends rx_core
+"""
+
+# the same noise with the core drawn: quad A's held switch in two fingers, one of them nan,
+# and a switch of phase 1 that belongs to the switch group but is not held
+DRAWN_CORE = """* rx_core, extracted
+.subckt rx_core rf_a lo_in0 lo_in1 lo_in2 lo_in3 x2_0 x2_1 x2_2 x2_3 vb2 vbp fs
++ out0 out1 out2 out3 vdd vdd_lo vss
+X0 rf_a ga0 x1_0 vss sky130_fd_pr__nfet_03v3_nvt ad=0.87 pd=6.29 as=0.87 ps=6.29 w=6 l=0.5
+X1 x1_0 ga0 rf_a vss sky130_fd_pr__nfet_03v3_nvt ad=0.87 pd=6.29 as=0.87 ps=6.29 w=6 l=0.5
+X2 rf_a ga1 x1_1 vss sky130_fd_pr__nfet_03v3_nvt ad=0.87 pd=6.29 as=0.87 ps=6.29 w=6 l=0.5
+X3 y1_0 x1_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+X4 y1_0 x1_0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
+X5 out0 xa2_0_g x2_0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3
+X6 x2_0 xa2_0_g out0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3
+X7 y1_1 x1_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+X8 x1_0 y1_0 vss sky130_fd_pr__res_high_po_1p41 l=13
+X10 rf_a ga2 x1_2 vss sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5
+X11 rf_a ga3 x1_3 vss sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5
+.ends
+"""
+DRAWN_NOISE = {"onoise_rnsrc": 3e-9, "onoise.m.xdut.xcore.x0.msky130_fd_pr__nfet_03v3_nvt": math.nan,
+               "onoise.m.xdut.xcore.x1.msky130_fd_pr__nfet_03v3_nvt": 0.4e-9,
+               "onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_03v3_nvt": 0.3e-9,
+               "onoise_rext_a": math.sqrt(3) * 0.6e-9, "onoise.m.xdut.xquad_b.xms0.n": 0.5e-9,
+               "onoise_rext_b": math.sqrt(3) * 0.8e-9,
+               "onoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8_lvt": 2e-9,
+               "onoise.m.xdut.xcore.x4.msky130_fd_pr__pfet_01v8_lvt": 1e-9,
+               "onoise.m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8_lvt": math.sqrt(2) * 1e-9,
+               "onoise.m.xdut.xcore.x6.msky130_fd_pr__nfet_01v8_lvt": math.sqrt(2) * 1e-9,
+               "onoise.m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8_lvt": 0.5e-9,
+               "onoise_r.xdut.xcore.x8.x0.rbody": 1e-9}
+
+
 @pytest.fixture
 def nf_dir(tmp_path):
     columns = [("frequency", F_IF), ("frequency", F_IF), ("inoise_spectrum", 1e-8), *NOISE.items(),
@@ -236,6 +274,7 @@ def nf_dir(tmp_path):
         write_wrdata(tmp_path / f"gtab_{quad}.dat",
                      {"v-sweep": vg, "vg": vg, "g": slope * np.clip(vg - threshold, 0, None)})
     (tmp_path / "run.log").write_text("balun_loss_db = 1.2\nvon_a = 1.8\nvon_b = 1.8\n")
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_CORE)
     return tmp_path
 
 
@@ -251,6 +290,27 @@ def test_nf(nf_dir):
                 "share_m1": 5 / 23, "share_m2": 4 / 23}
     assert list(result) == list(expected)
     assert result == pytest.approx(expected, rel=2e-4)
+
+
+def test_nf_on_the_drawn_core(nf_dir):
+    columns = [("frequency", F_IF), ("frequency", F_IF), *DRAWN_NOISE.items()]
+    write_wrdata(nf_dir / "nf_noise.dat", [(name, [value]) for name, value in columns])
+    (nf_dir / "cells.spice").write_text(DRAWN_CORE)
+    result = figures(run_post("nf", nf_dir, ENVIRONMENT))
+
+    # held fingers x0 and x1 take rext_a's noise together (0.36), x2 is a switch of phase 1,
+    # quad B's held switch takes rext_b's (0.64): source side 9 + 0.36 + 0.09 + 0.64 + 1.08
+    # + 1.92 = 13.09, amplifier 4 + 1 + 2 + 2 + 0.25 + 1 = 10.25
+    assert result["f_held"] == pytest.approx(1 + 10.25 / 13.09, rel=1e-4)
+    assert result["share_m1"] == pytest.approx(5 / 23.34, rel=1e-4)
+    assert result["share_m2"] == pytest.approx(4 / 23.34, rel=1e-4)
+
+
+def test_nf_without_its_netlist_fails(nf_dir):
+    (nf_dir / "cells.spice").unlink()
+    result = run_post("nf", nf_dir, ENVIRONMENT)
+    assert result.returncode != 0
+    assert "cells.spice" in result.stderr
 
 
 def test_nf_classification_options(nf_dir):

@@ -396,35 +396,56 @@ halves in two rows, 0 1 2 3 over 3 2 1 0, with the rf line between the rows,
 so that all four phases share one centroid and every half has the same rf and
 gate wiring. The halves at the row ends see one neighbour, the others two.
 
-The figures below come from ``signoff run signoff/core.toml`` on the
-extracted layout, and the capacitances from its extracted netlist.
+lo_driver_a is drawn as four columns, one per phase, above the gate buses of
+quad A. Each column holds the pull-up over the pull-down over the diode
+device (MD) that ties the phase's switch gate to the next phase's input. One
+vertical metal3 line per phase joins the pull-up and pull-down drains, the
+diode's gate and drain and the ga bus, so the diode adds no horizontal wire
+to the gate line. The diode sources reach the inputs through four metal2
+tracks between the pull-down and the diode row. Every track spans all four
+columns, so the input that phase 3 feeds at the far end (lo_in0) carries the
+same track as the other three, and the riser from a diode and the input line
+down to a track always add up to the same length.
+
+The figures below come from the sign-off run of the layout with the
+lo_driver_a diodes (``signoff run signoff/core.toml -j 2``, SIGNOFF PASS with
+6 checks passed, the quad_gate_swap fault caught by LVS) on the extracted
+layout. The capacitances come from the netlist of
+``signoff extract signoff/core.toml rx_core`` on the same layout.
 
 =================================  ==========================
 Item                               Result
 =================================  ==========================
-Size                               294 x 270 um (79,365 um2)
+Size                               294 x 273 um (80,321 um2)
 DRC, KLayout deck and Magic        no violation
-LVS                                64 devices, 19 ports match
-Wiring capacitance                 3.69 pF
-Core gain, S1 to I and Q (dB)      25.30 tt, 27.73 ss_hot, 25.05 ff_cold
+LVS                                68 devices, 19 ports match
+Wiring capacitance                 3.74 pF
+Core gain, S1 to I and Q (dB)      25.07 tt, 25.02 ss_hot, 24.75 ff_cold
 =================================  ==========================
 
 The core row holds the gain from S1 to the weaker of the differential I and
 Q outputs to at least 21.2 dB, the sum of the plan's budgets at tt from S1 to
-X1, X1 to Z and the differential output. The schematic core gives 25.05 dB at
-tt in the same bench (signoff sim, --schematic).
+X1, X1 to Z and the differential output. The schematic core gives 24.92 dB at
+tt in the same bench (``signoff sim signoff/core.toml core --corner tt
+--schematic``). At tt the bench takes 4 min 22 s of wall time on the extracted
+core and 58 s on the schematic, the two run side by side.
 
 ================  ===========================  =====================
 Net               Extracted total (fF)         Estimated wire load
 ================  ===========================  =====================
 rf_a              85 (55 of it to x1_0..3)     20 fF
-ga0 to ga3        38 to 40                     8 fF
-x1_0 to x1_3      765 to 768 (415 to vss)      10 fF
+ga0 to ga3        49 to 51                     8 fF
+x1_0 to x1_3      765 to 768 (413 to 417 vss)  10 fF
 y1_0 to y1_3      20 to 22                     5 fF
+lo_in0 to lo_in3  31 to 33                     none
 ================  ===========================  =====================
 
 Most of the x1 capacitance is the bottom plate of C_c, which is put on x1
-rather than on the M2 gate, where it would divide the coupled signal.
+rather than on the M2 gate, where it would divide the coupled signal. The
+gate lines gained about 11 fF when the diode row was added, since each one
+now runs down through that row and takes in the metal2 band on its diode's
+drain. The outer phases (ga0, ga3) read about 1.5 fF more than the inner
+ones.
 
 Terminals placed from the wrong generated cell
    ``instance list celldef`` returns the cell of the selected instance, not
@@ -464,3 +485,9 @@ Spacing errors in the first DRC run
    wide metal2 needs 0.28 um, and the fs line ran 0.2 um from an M1P tap
    line. Centres are now snapped, stubs end at their own terminal, wide bands
    keep 0.3 um, and fs moved to the lower buses.
+
+Driver gate line against a quad A gate riser
+   The narrower lo_driver_a columns put the phase 1 gate line 0.125 um from
+   a quad A gate riser of the same net, which KLayout and Magic flag as a
+   metal3 spacing error. The gate line now runs 2.0 um right of the column
+   centre instead of 2.5 um.

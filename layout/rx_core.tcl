@@ -1,6 +1,7 @@
 # sizes, as in build/netlist (w is the total width, as in the schematic)
 set sw_w 84;     set sw_l 0.5;    set sw_nf 14;    set sw_mult 1
-set drvp_w 46;   set drvp_nf 23;  set drvn_w 20;   set drvn_nf 10;  set drv_l 0.15
+set drvp_w 40;   set drvp_nf 20;  set drvn_w 12;   set drvn_nf 6;   set drv_l 0.15
+set drvd_w 40;   set drvd_nf 20
 set m1p_w 3;     set m1p_l 0.35;  set m1p_nf 1;    set m1p_mult 1
 set m1n_w 1;     set m1n_l 0.15;  set m1n_nf 1;    set m1n_mult 2
 set rf_l 13
@@ -302,18 +303,27 @@ for {set i 0} {$i < 4} {incr i} {
     move_to sw_b$i $ux [expr {$quad_y - $row_off}]
 }
 
-# lo_driver_a: one column per phase, pmos over nmos
+# lo_driver_a: one column per phase, pmos over nmos over the diode to the next
+# phase's input, with the input tracks between nmos and diode
 set drvp_fw [expr {double($drvp_w) / $drvp_nf}]
 set drvn_fw [expr {double($drvn_w) / $drvn_nf}]
-set drv_y [expr {$quad_y + $row_off + [high sw_t0] / 2 + 14.6}]
+set drvd_fw [expr {double($drvd_w) / $drvd_nf}]
 foreach k $phases {
     put dp$k sky130_fd_pr__pfet_01v8 [park] 0 w $drvp_fw l $drv_l nf $drvp_nf m 1 viagb 100
     put dn$k sky130_fd_pr__nfet_01v8 [park] 0 w $drvn_fw l $drv_l nf $drvn_nf m 1 viagb 100
+    put dd$k sky130_fd_pr__nfet_01v8 [park] 0 w $drvd_fw l $drv_l nf $drvd_nf m 1
 }
-set drv_pitch [expr {max([wide dp0], [wide dn0]) + 1.8}]
+set drv_pitch [expr {max([wide dp0], [wide dn0], [wide dd0]) + 1.8}]
+set dd_y [expr {$quad_y + $row_off + [high sw_t0] / 2 + 4.6 + [high dd0] / 2}]
+set y_in [list]
+for {set j 0} {$j < 4} {incr j} {
+    lappend y_in [expr {$dd_y + [high dd0] / 2 + 1.0 + $j * 0.8}]
+}
+set drv_y [expr {[lindex $y_in end] + 1.3 + 2.4 + [high dn0] / 2}]
 foreach k $phases {
     set dx [expr {$mid + ($k - 1.5) * $drv_pitch}]
     set drv_x($k) $dx
+    move_to dd$k $dx $dd_y
     move_to dn$k $dx $drv_y
     move_to dp$k $dx [expr {$drv_y + ([high dn$k] + [high dp$k]) / 2 + 1.85}]
 }
@@ -420,31 +430,54 @@ for {set i 0} {$i < 4} {incr i} {
 hwire m2 $rf_x1 $rf_x2 $quad_y 1.0
 pin rf_a m2 [expr {$rf_x1 + 0.3}] $quad_y
 
-# lo_driver_a
+# lo_driver_a: gate line at x_ga, input line at x_in, diode source riser at x_next
+set in_x1 1e9; set in_x2 -1e9
 foreach k $phases {
     set dx $drv_x($k)
+    set x_ga [expr {$dx + 2.0}]
+    set x_in [expr {$dx - 1.5}]
+    set x_next [expr {$dx - 3.5}]
+    set next [expr {($k + 1) % 4}]
     set n_out [band dn$k even upper]
     set n_vss [band dn$k odd lower]
     set p_vdd [band dp$k even upper]
     set p_out [band dp$k odd lower]
     rect m2 [lindex $n_vss 0] $bus_y(dvss) [lindex $n_vss 2] [lindex $n_vss 3]
     set ring [ring_bottom dn$k]
-    foreach x [list [expr {$dx - 1.5}] [expr {$dx + 1.5}]] {
+    foreach x [list [expr {[lindex $n_vss 0] + 0.13}] [expr {[lindex $n_vss 2] - 0.13}]] {
         via 1 $x [expr {([lindex $ring 1] + [lindex $ring 3]) / 2}]
     }
     tap dvss [lindex $n_vss 0]
     tap dvss [lindex $n_vss 2]
-    link $p_out ga_$k [expr {$dx + 2.5}]
-    via 2 [expr {$dx + 2.5}] [expr {([lindex $n_out 1] + [lindex $n_out 3]) / 2}]
+    link $p_out ga_$k $x_ga
+    hook $n_out $x_ga [expr {([lindex $n_out 1] + [lindex $n_out 3]) / 2}]
     link $p_vdd vdd_lo [expr {$dx + 5.0}]
     link $p_vdd vdd_lo [expr {$dx + 0.5}]
     link1 [ring_bottom dp$k] vdd_lo [expr {$dx - 5.0}]
-    set g_p [gate dp$k top [expr {$dx - 2.5}]]
-    set g_n [gate dn$k top [expr {$dx - 2.5}]]
-    hook $g_n [expr {$dx - 2.5}] [expr {([lindex $g_p 1] + [lindex $g_p 3]) / 2}]
+
+    # inputs: both gates, up to the pin and down to the input track
+    set g_p [gate dp$k top $x_in]
+    set g_n [gate dn$k top $x_in]
+    hook $g_n $x_in [expr {([lindex $g_p 1] + [lindex $g_p 3]) / 2}]
+    hook $g_n $x_in [lindex $y_in $k]
     set top [expr {$bus_y(vdd_lo) + 2.0}]
-    hook $g_p [expr {$dx - 2.5}] $top
-    pin lo_in$k m3 [expr {$dx - 2.5}] $top input
+    hook $g_p $x_in $top
+    pin lo_in$k m3 $x_in $top input
+
+    # diode: gate and drain on the gate line, source up to the next phase's track
+    set d_ga [band dd$k odd upper]
+    set d_in [band dd$k even lower]
+    via 2 $x_ga [expr {([lindex $d_ga 1] + [lindex $d_ga 3]) / 2}]
+    set g_d [gate dd$k top $x_ga]
+    via 2 $x_ga [expr {([lindex $g_d 1] + [lindex $g_d 3]) / 2}]
+    hook $d_in $x_next [lindex $y_in $next]
+    set in_x1 [expr {min($in_x1, $x_next)}]
+    set in_x2 [expr {max($in_x2, $x_in)}]
+}
+
+# every input track spans all four columns, so the four inputs carry the same wire
+foreach y $y_in {
+    hwire m2 [expr {$in_x1 - 0.4}] [expr {$in_x2 + 0.4}] $y
 }
 
 # amplifier slices

@@ -72,10 +72,10 @@ cw_li0 li0 vss 20f
 cw_li1 li1 vss 20f
 cw_li2 li2 vss 20f
 cw_li3 li3 vss 20f
-cw_ga0 ga0 vss 40f
-cw_ga1 ga1 vss 40f
-cw_ga2 ga2 vss 40f
-cw_ga3 ga3 vss 40f
+cw_ga0 ga0 vss 50f
+cw_ga1 ga1 vss 50f
+cw_ga2 ga2 vss 50f
+cw_ga3 ga3 vss 50f
 cw_gb0 gb0 vss 8f
 cw_gb1 gb1 vss 8f
 cw_gb2 gb2 vss 8f

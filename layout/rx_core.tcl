@@ -1,7 +1,7 @@
 # sizes, as in build/netlist (w is the total width, as in the schematic)
 set sw_w 84;     set sw_l 0.5;    set sw_nf 14;    set sw_mult 1
 set drvp_w 40;   set drvp_nf 20;  set drvn_w 12;   set drvn_nf 6;   set drv_l 0.15
-set drvd_w 40;   set drvd_nf 20
+set drvd_w 24;   set drvd_nf 12
 set m1p_w 3;     set m1p_l 0.35;  set m1p_nf 1;    set m1p_mult 1
 set m1n_w 1;     set m1n_l 0.15;  set m1n_nf 1;    set m1n_mult 2
 set rf_l 13

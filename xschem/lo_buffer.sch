@@ -44,23 +44,23 @@ C {devices/lab_pin.sym} 580 60 0 0 {name=l27 lab=s2}
 C {devices/lab_pin.sym} 620 60 0 0 {name=l28 lab=vss}
 T {fanout 1.6; lvt pull-down widens the low pulse, so that the chain delivers 108 to 122 ps at its output} 660 -10 0 0 0.2 0.2 {}
 T {and loses little of it at ss_hot} 660 15 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -60 0 0 {name=MP4 W=40 L=0.15 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -60 0 0 {name=MP4 W=34 L=0.15 nf=17 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l29 lab=s4}
 C {devices/lab_pin.sym} 920 -90 0 0 {name=l30 lab=vdd_lo}
 C {devices/lab_pin.sym} 880 -60 0 0 {name=l31 lab=s3}
 C {devices/lab_pin.sym} 920 -60 0 0 {name=l32 lab=vdd_lo}
-C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MN4 W=16 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MN4 W=14 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l33 lab=s4}
 C {devices/lab_pin.sym} 920 90 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 880 60 0 0 {name=l35 lab=s3}
 C {devices/lab_pin.sym} 920 60 0 0 {name=l36 lab=vss}
-T {fanout 1.6} 960 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=MP5 W=60 L=0.15 nf=30 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fanout 1.3; stages 4 and 5 are as small as quad B's window at ss_hot allows, for the power limit} 960 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=MP5 W=50 L=0.15 nf=25 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l37 lab=out}
 C {devices/lab_pin.sym} 1220 -90 0 0 {name=l38 lab=vdd_lo}
 C {devices/lab_pin.sym} 1180 -60 0 0 {name=l39 lab=s4}
 C {devices/lab_pin.sym} 1220 -60 0 0 {name=l40 lab=vdd_lo}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 60 0 0 {name=MN5 W=24 L=0.15 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 60 0 0 {name=MN5 W=20 L=0.15 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l41 lab=out}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1180 60 0 0 {name=l43 lab=s4}

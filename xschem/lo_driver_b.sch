@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l15 lab=g0}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l17 lab=in0}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=MD0 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=MD0 W=32 L=0.15 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l19 lab=g0}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l20 lab=in1}
 C {devices/lab_pin.sym} -20 180 0 0 {name=l21 lab=g0}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 320 30 0 0 {name=l27 lab=g1}
 C {devices/lab_pin.sym} 320 90 0 0 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 280 60 0 0 {name=l29 lab=in1}
 C {devices/lab_pin.sym} 320 60 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 180 0 0 {name=MD1 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 180 0 0 {name=MD1 W=32 L=0.15 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 150 0 0 {name=l31 lab=g1}
 C {devices/lab_pin.sym} 320 210 0 0 {name=l32 lab=in2}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l33 lab=g1}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l39 lab=g2}
 C {devices/lab_pin.sym} 620 90 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 580 60 0 0 {name=l41 lab=in2}
 C {devices/lab_pin.sym} 620 60 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 180 0 0 {name=MD2 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 180 0 0 {name=MD2 W=32 L=0.15 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l43 lab=g2}
 C {devices/lab_pin.sym} 620 210 0 0 {name=l44 lab=in3}
 C {devices/lab_pin.sym} 580 180 0 0 {name=l45 lab=g2}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 920 30 0 0 {name=l51 lab=g3}
 C {devices/lab_pin.sym} 920 90 0 0 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 880 60 0 0 {name=l53 lab=in3}
 C {devices/lab_pin.sym} 920 60 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 180 0 0 {name=MD3 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 180 0 0 {name=MD3 W=32 L=0.15 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 150 0 0 {name=l55 lab=g3}
 C {devices/lab_pin.sym} 920 210 0 0 {name=l56 lab=in0}
 C {devices/lab_pin.sym} 880 180 0 0 {name=l57 lab=g3}

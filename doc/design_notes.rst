@@ -123,6 +123,22 @@ Replica switches broke the phase symmetry
    periods after the start, when the package has rung down: after 12 periods
    the phases still differed by 0.5 ps.
 
+Power over the limit with the drawn core
+   The drawn core's gate lines are 49 to 51 fF each against the 8 fF that
+   the schematic carried, and its finger-level extraction adds the drivers'
+   own wiring. With the drawn core the receiver drew 31.2 mW at tt (signoff
+   sim, rx bench, extracted core), and the LO timing bench with 50 fF on
+   each quad A gate read quad A's window as 83.0 ps at ss_cold. Four
+   variants were compared in the LO timing bench. The kept one trims the
+   last two shared stages (40/16 to 34/14 and 60/24 to 50/20 um), narrows
+   quad B to 40 um and its diodes to 32 um, and cuts quad A's diodes to
+   24 um, which lengthens quad A's window because the cut is weaker. Quad
+   A's window is now 86.9 to 97.3 ps and quad B's 91.3 to 98.6 ps over the
+   corners and the crossing (signoff sim, lo_timing bench, estimated loads
+   from the drawn core), and the receiver draws 28.5 mW at tt (signoff sim,
+   rx bench, extracted core). The rx bench reads quad A's window on the
+   extracted core 2 to 3 ps longer than the LO timing bench at tt.
+
 Baseband amplifiers and bias
 ----------------------------
 
@@ -256,6 +272,17 @@ M3 starved under mismatch
 
 Benches
 -------
+
+Noise devices of the drawn core
+   The extracted core is one flat netlist whose devices are numbered, and
+   every switch, M1 and M2 is split into its fingers, so the noise bench
+   could no longer find quad A's held switch or the M1 and M2 shares by
+   name. The measurement now reads the core's netlist from the run and
+   finds the devices by their nets (the held switch between rf_a and x1_0
+   with its gate on ga0, M1 with its gate on x1_0 and drain on y1_0, M2
+   between out0 and x2_0), and replaces the held switch's fingers together
+   by their series reference resistor.
+
 
 Analyses after a transient lost the signal path
    In the first noise bench the gate-waveform transient ran before .ac and

@@ -45,7 +45,8 @@ set num_threads=1
 noise v(z) vsig lin 1 10meg 10meg 1
 let m1_z = onoise.m.xa1.xm1n.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xa1.xm1p.msky130_fd_pr__pfet_01v8_lvt^2
 let m2_z = onoise.m.xa2.xm2.msky130_fd_pr__nfet_01v8_lvt^2
-let m3_z = onoise.m.xm3.xm3.msky130_fd_pr__nfet_03v3_nvt^2
+let m3_z = onoise.m.xm3.xm3a.msky130_fd_pr__nfet_03v3_nvt^2 + onoise.m.xm3.xm3b.msky130_fd_pr__nfet_03v3_nvt^2
++ + onoise.m.xm3.xm3c.msky130_fd_pr__nfet_03v3_nvt^2 + onoise.m.xm3.xm3d.msky130_fd_pr__nfet_03v3_nvt^2
 let total_z = onoise_spectrum^2
 let gain_z = onoise_spectrum/inoise_spectrum
 let m1_share_pct = 100*m1_z/total_z

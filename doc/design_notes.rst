@@ -404,6 +404,40 @@ Supply ring at an LO stop
    gates reach 2.068 V, but 80 mV of their excess over VDD is there while the
    LO runs, from the final driver stages rather than the supply.
 
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at four crossings of
+the specification's ranges, through a configuration that adds them as
+corners to signoff/rx.toml (not committed): ss, -20 C, 1.62 V with res and
+cap low; ss, -20 C, 1.98 V; ff, 85 C, 1.62 V; and ff, 85 C, 1.98 V with res
+and cap high, which is also the project corner ff_hot. The receiver core is
+the extracted layout where a bench uses it.
+
+=====================  ===============  ===============  ===============  ===============
+Bench and figure       ss -20 C 1.62 V  ss -20 C 1.98 V  ff 85 C 1.62 V   ff 85 C 1.98 V
+                       res, cap low                                        res, cap high
+=====================  ===============  ===============  ===============  ===============
+startup, settle_us     1.03             0.68             0.78             0.68
+stability, pm_deg      93.1             93.3             95.3             95.6
+m3_headroom, lowest    0.386            0.394            0.540            0.535
+share of 40 samples
+nf, nf_db at 1 and     7.03, 5.70       6.47, 5.32       7.23, 6.34       7.19, 6.25
+10 MHz
+lo_timing, quad A      86.9, 15.6       91.6, 10.9       99.0, 3.5        97.3, 5.2
+window and gap (ps)
+lo_timing, quad B      94.2, 8.3        93.8, 8.7        101.9, 0.55      98.6, 3.9
+window and gap (ps)
+=====================  ===============  ===============  ===============  ===============
+
+Two things moved. The start-up timer released its fast-settling switches
+only 0.35 us after the ramp at ss, -20 C, 1.62 V with res and cap low, and
+the bias then took 14.1 us to settle; the timer resistor was doubled (see
+"Slow bias nodes after power-up"). At ff, 85 C, 1.62 V quad B's window is
+101.9 ps with a gap of 0.55 ps, outside the 85 to 100 ps window and the
+2.5 ps gap that the LO timing rows hold at the corners. Adjacent phases do
+not overlap there. It is not mended and stands in the pending list.
+
 Layout
 ------
 

@@ -18,12 +18,16 @@ def _number(text, allow_nan=False):
     return value if math.isfinite(value) else None
 
 
-def read_wrdata(path, names=(), allow_nan=False):
+def read_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path, path.read_text()
     except OSError as error:
         raise MeasurementError(f"{path}: {error.strerror}") from None
+
+
+def read_wrdata(path, names=(), allow_nan=False):
+    path, text = read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
@@ -59,11 +63,7 @@ def read_wrdata(path, names=(), allow_nan=False):
 
 
 def read_scalars(path, names):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from None
+    path, text = read_text(path)
 
     found = {}
     for line in text.splitlines():

@@ -1,15 +1,10 @@
-from pathlib import Path
-
 from rxmeas import MeasurementError
+from rxmeas.files import read_text
 
 
 def read_subckt(path, name):
     """Instances of one subcircuit of a SPICE netlist as (instance, nets, model) tuples."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from None
+    path, text = read_text(path)
 
     # join continuation lines
     lines = []

@@ -58,11 +58,11 @@ Run the receiver at the typical corner (conversion gain, S11, power, LO timing):
 
     make rx
 
-Run the tests (pytest on the measurement code, then `signoff run` on every configuration in `signoff/`):
+Run the tests (pytest on the measurement code, then the drawn core's build and `signoff run` on every configuration in `signoff/`):
 
     make test
 
-Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib is needed; `.ci/run` installs them.
+Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib is needed, and Magic for the drawn core; `.ci/run` installs the Python packages.
 
 ## Ports
 
@@ -79,16 +79,19 @@ Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib is needed; `.ci/
 
 | Cell | View | Contents |
 |---|---|---|
-| lo_buffer | xschem | five shared inverting stages of one phase |
-| lo_driver_a, lo_driver_b | xschem | final stage of each phase for quad A, and the narrowing stage for quad B |
+| lo_buffer | xschem | five shared inverting stages of one phase, lvt pull-downs in stages 1, 3 and 5 |
+| lo_driver_a | xschem | final stage of each phase for quad A, with a diode to the next phase's input that ends the pulse |
+| lo_driver_b | xschem | narrowing final stage of each phase for quad B, with an lvt diode to the next phase's input |
 | switch_quad_a | xschem | four native nfet_03v3_nvt switches and four MIM C_bb |
 | switch_quad_b | xschem | four nfet_01v8_lvt switches and four MIM C_bb |
 | a1_amp | xschem | resistive-feedback inverter M1N, M1P, Rf |
-| a2_stage | xschem | common-gate M2 with its AC-coupled gate |
-| m3_combiner | xschem | native source follower M3 and its PMOS source |
-| bias | xschem | constant-gm reference with start-up, replica for vb2, mirror for vbp, filtered outputs |
-| rx_core | SPICE | quad A with its drivers and the four amplifier phases |
+| a2_stage | xschem | common-gate M2, its 8 pF coupling capacitor and 2 Mohm gate resistor, and the switch that shorts that resistor after power-up |
+| m3_combiner | xschem | native source follower M3 (four devices in series) and its PMOS source |
+| bias | xschem | constant-gm reference with start-up, replica for vb2, mirror for vbp, filtered outputs, and the timer that drives the fast-settling switches (fs) |
+| rx_core | SPICE, Magic | quad A with its drivers and the four amplifier phases; drawn by `layout/rx_core.tcl` |
 | rx_frontend | SPICE | rx_core, the LO buffers, quad B with its drivers, the bias |
 | rx_top | SPICE | rx_frontend, C_in and the supply decoupling |
 
-The leaf netlists are built from the schematics by `make netlists` into `build/netlist/`. The benches are plain ngspice decks in `benches/`, run by signoff at its corners, except the two block design benches `benches/lo_path.sp` (LO path and switches) and `benches/baseband.sp` (one amplifier phase), which are run by plain ngspice from the project root with their corner set in their first lines, and the measurement code that turns their waveforms into figures is the Python package `rxmeas/`. The design notes record each failure met and its fix, and the design review keeps the table of the plan's review findings with the run that covers each.
+The leaf netlists are built from the schematics by `make netlists` into `build/netlist/`, and the drawn core by `make layout` into `build/layout/` (`make layout-png` redraws `doc/rx_core_layout.png`). The benches are plain ngspice decks in `benches/`, run by signoff at its corners, except the two block design benches `benches/lo_path.sp` (LO path and switches) and `benches/baseband.sp` (one amplifier phase), which are run by plain ngspice from the project root with their corner set in their first lines. The measurement code that turns the waveforms into figures is the Python package `rxmeas/`. The design notes record each failure met and its fix, and the design review keeps the tables of the review findings with the run that covers each.
+
+![Drawn core](doc/rx_core_layout.png)

@@ -92,11 +92,137 @@ exists in the first circuit.
      - minor
      - At least 70 pF with a damping resistor on vdd_lo. The highest terminal
        voltage is printed.
-     - rx bench (exists): highest supply and gate voltages at ff_cold. A run
-       ending with an LO stop does not exist yet.
+     - rx bench (exists): highest supply and gate voltages. lo_stop bench
+       (exists): the run that ends with the LO stopped, with the project row
+       lo_stop_overshoot at every corner.
    * - 12
      - The CPU table left out the planted faults and the builds.
      - serious
      - CI budget of 120 CPU minutes including faults and builds.
      - The CI run and the timing of one rx transient at ss_cold (see the
        design notes).
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and the specification and simulated nothing.
+Its cases were then run on the schematic, one bench at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - R_b's noise at the M2 gate is 4kT R_b/(1 + (omega R_b C_c)^2), which
+       with 500 kohm and 2 pF is a 12 kohm resistor at 1 MHz, inside a BLE
+       channel, and no row read the NF estimate below 10 MHz. Confirmed: 15.6
+       dB at tt and 1 MHz, with flicker noise of M3 and of the reference on
+       top.
+     - serious
+     - C_c 8 pF and R_b 2 Mohm, shorted after power-up by a fast-settling
+       switch; vbp filter at 30 kHz; M3 as four 4/0.5 native devices in
+       series.
+     - Project row nf_in_channel: nf bench at f_IF = 1 MHz, every corner.
+   * - 2
+     - With the bench source at 290 K, F_held - 1 is already referred to
+       T0, and the plan's formula scaled it by T/T0 a second time.
+     - serious
+     - Already handled in the bench: every device, the source included, is at
+       the corner temperature, so T/T0 refers the ratio to 290 K once. The
+       plan says so.
+     - Test of the noise-figure code on a resistive pad at 85 C and -20 C;
+       nf bench at every corner.
+   * - 3
+     - No row held the LO on-window. Windows of 70 ps would cut the useful
+       share of the sampled source noise from 0.81 to 0.62, about 1.2 dB of
+       real NF that the held-phase estimate cannot see.
+     - serious
+     - Lvt pull-downs in the odd shared stages widen the chain's pulse. A
+       diode from each quad A gate to the next phase's driver input ends the
+       window a fixed gap before the next phase starts. Quad B is retuned
+       with an lvt diode.
+     - Project rows on the lo_timing bench: smallest and largest window and
+       smallest gap of each quad at every corner and at the crossing, and a
+       40-sample mismatch row on the gap.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run on the schematic with `signoff sim`, one bench at
+one corner or a sweep, and read from its netlists and logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In-channel noise: 15.6 dB at tt and 1 MHz, 25.0 dB at 300 kHz.
+     - serious
+     - As case 1 of the second review.
+     - nf_in_channel row; the estimate at 0.3, 1, 2 and 10 MHz at tt is in
+       the design notes.
+   * - 2
+     - M3 starved under mismatch. I_M3 = I_M2 - I_MPZ, with a 10 mV (1 sigma)
+       replica offset at gm/Id near 22 /V, so -21.8 mV took I_M3 from 36 to
+       15 uA at ss_cold and the gain at -30 dBm rose by 1.26 dB. The
+       compression row read that as a pass because it was signed.
+     - serious
+     - M2 and its replica in one 2/0.3 unit (about 3 mV), four Z-source
+       units. The compression row judges the size of the gain change.
+     - Project row m3_headroom_mismatch (40 seeded samples at ss_cold);
+       compression row at every corner.
+   * - 3
+     - Start-up was read on vb2 and vbp at 5% of their voltage, not on the
+       M2 gates, which came within 5% of I_M2 only 8.7 us after the ramp.
+     - serious
+     - The startup bench reads I_M2 of every phase, the reference current
+       and a Z-source copy, each to 5% of its current.
+     - bias_startup row at every corner.
+   * - 4
+     - Quad A's adjacent phases overlapped by 0.77 ps at ff, 85 C, 1.98 V
+       with res and cap high. Windows of 78 and 75 ps at ss_hot.
+     - serious
+     - As case 3 of the second review.
+     - lo_timing rows; the crossing (ff_hot) is a project corner.
+   * - 5
+     - Other crossings held in the rx and nf benches.
+     - none
+     - None needed.
+     - Crossing runs recorded in the design notes.
+   * - 6
+     - A second tone at f_LO + 80 MHz and -10 dBm moved the gain at 10 MHz by
+       -0.56 dB and Z's DC level from 0.658 to 0.572 V.
+     - minor
+     - None. The out-of-band IIP3 row on the model covers blockers.
+     - Not run again here.
+   * - 7
+     - The rx transient started from every Z near VDD and vbp drifted by
+       8 mV across the read window.
+     - minor
+     - The bench clocks are held high for the operating point and the first
+       half period, so that X2 has its DC path and the run starts near its
+       running state.
+     - rx and compression benches print dc_drift_mv.
+   * - 8
+     - C_in's bottom plate, the ground's package and the LO input
+       capacitance were seen by no run.
+     - minor
+     - vss has its package in the rx fixture. rx_top carries C_in's bottom
+       plate (68 fF, an estimate) on the balun side. The drawn core brings
+       its own parasitics.
+     - rx bench; lo_timing prints lo_cin_max_ff with a row at 20 fF.
+   * - 9
+     - The NF formula's temperature (case 2 of the second review).
+     - none
+     - Already handled.
+     - As case 2.

@@ -428,6 +428,8 @@ lo_timing, quad A      86.9, 15.6       91.6, 10.9       99.0, 3.5        97.3, 
 window and gap (ps)
 lo_timing, quad B      94.2, 8.3        93.8, 8.7        101.9, 0.55      98.6, 3.9
 window and gap (ps)
+core, gain_db (drawn   24.60            25.14            25.69            26.28
+core, signoff/core.toml)
 =====================  ===============  ===============  ===============  ===============
 
 Two things moved. The start-up timer released its fast-settling switches

@@ -28,7 +28,7 @@ save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vss) v(xdut.xfe.xcore.x1_0) v(xdu
 + v(xdut.xfe.xcore.y1_0) v(xdut.xfe.vb2) v(xdut.xfe.vbp)
 
 * large tone first, then the small-signal reference
-tran 2p 200n 100n 5p
+tran 2p 160n 60n 8p
 linearize v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vss) v(xdut.xfe.xcore.x1_0) v(xdut.xfe.x2_0)
 + v(xdut.xfe.xcore.y1_0) v(xdut.xfe.vb2) v(xdut.xfe.vbp)
 let out_ip = v(out_ip)
@@ -46,7 +46,7 @@ wrdata comp_large.dat out_ip out_in out_qp out_qn x1 x2 y1 z vb2 vbp emf
 
 alterparam p_in_dbm = $&p_small_v
 reset
-tran 2p 200n 100n 5p
+tran 2p 160n 60n 8p
 linearize v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vss) v(xdut.xfe.xcore.x1_0) v(xdut.xfe.x2_0)
 + v(xdut.xfe.xcore.y1_0) v(xdut.xfe.vb2) v(xdut.xfe.vbp)
 let out_ip = v(out_ip)

@@ -26,7 +26,7 @@ set wr_singlescale
 option numdgt=7
 save v(xdut.xfe.xcore.ga0) v(xdut.xfe.xcore.ga1) v(xdut.xfe.xcore.ga2) v(xdut.xfe.xcore.ga3)
 + v(xdut.xfe.gb0) v(xdut.xfe.gb1) v(xdut.xfe.gb2) v(xdut.xfe.gb3) v(vdd) v(vdd_lo) v(vss)
-tran 2p 80n 0 5p
+tran 2p 80n 0 8p
 
 * against the chip's vss, on the simulator's own time points
 let ga0 = v(xdut.xfe.xcore.ga0) - v(vss)

@@ -28,7 +28,7 @@ save v(port) v(ref) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(s1) v(s2) i(vs1) i
 + v(xdut.xfe.gb0) v(xdut.xfe.gb1) v(xdut.xfe.gb2) v(xdut.xfe.gb3)
 + i(vsup) i(vsup_lo) v(lo0) v(vdd_lo) v(vdd) v(vss) v(xdut.xfe.xcore.x1_0) v(xdut.xfe.x2_0)
 + v(xdut.xfe.vb2) v(xdut.xfe.vbp) v(xdut.xfe.xcore.y1_0)
-tran 2p 200n 100n 5p
+tran 2p 160n 60n 8p
 
 * read window: the last 100 ns, whole periods of f_lo, f_rf and f_if
 * chip voltages are taken against the chip's vss, which bounces on its package

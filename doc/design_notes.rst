@@ -349,6 +349,18 @@ CPU time
    one pinned core. The first setting (300 ns, reltol 1e-4, 2 ps) took about
    four times as long and moved the gain by 0.02 dB and S11 by 0.1 dB at tt.
 
+CPU time with the drawn core
+   The extracted core is simulated finger by finger, about 450 transistors
+   against some 60 in the schematic, and one rx transient at tt took 6.6
+   minutes of CPU against about 1.6 before. The first clean-clone run of the
+   whole check with the drawn core took 29 minutes on 8 cores and 189 CPU
+   minutes, 74 of them in the rx bench and 65 in compression. The transients
+   now settle for 60 ns instead of 100 ns, because the benches start from
+   the running state, and take at most 8 ps steps instead of 5 ps. At
+   ss_cold and ff_cold that moved the gain by 0.04 and 0.02 dB and S11 by
+   0.08 dB at ff_cold, and the DC drift across the read window reads 0.97 mV
+   at ss_cold (signoff sim, rx bench, extracted core, both settings).
+
 Transient started with quad B open
    The rx and compression transients started from an operating point with
    every clock low. Quad B was open, X2 floated to 0.56 V, M2 carried no

@@ -39,7 +39,7 @@ build/netlist/rx_core_lvs.spice: netlist/rx_core.spice $(CORE_LEAVES:%=build/net
 layout-png: build/layout/rx_core.gds
 	$(PYTHON_EXE) doc/layout_png.py build/layout/rx_core.gds doc/rx_core_layout.png
 
-rx: netlists
+rx: netlists layout
 	signoff sim signoff/rx.toml rx --corner tt
 
 test: pytest signoff

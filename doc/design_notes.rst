@@ -359,7 +359,9 @@ CPU time with the drawn core
    the running state, and take at most 8 ps steps instead of 5 ps. At
    ss_cold and ff_cold that moved the gain by 0.04 and 0.02 dB and S11 by
    0.08 dB at ff_cold, and the DC drift across the read window reads 0.97 mV
-   at ss_cold (signoff sim, rx bench, extracted core, both settings).
+   at ss_cold (signoff sim, rx bench, extracted core, both settings). The
+   whole check then took 23.5 minutes on 8 cores and 158 CPU minutes, still
+   above the plan's 120, so the CPU budget stands in the pending list.
 
 Transient started with quad B open
    The rx and compression transients started from an operating point with

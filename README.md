@@ -15,40 +15,54 @@ For each phase k the signal reaches the output by two paths: through A1 and the 
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE netlists above them) in ngspice, through `signoff sim`. None comes from an extracted layout or from the model, which do not exist yet. The noise figure is an estimate from `.noise` with the switches held in one phase, mapped through gamma = 2/pi^2 and the harmonic shunt resistance.
+The receiver core (rx_core: quad A, lo_driver_a and the four amplifier phases) is drawn, and every figure of a bench that contains it comes from its extracted layout (Magic, capacitance only) with the rest of the receiver as schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE netlists above them), in ngspice. The LO timing rows come from a bench of the LO path alone, in which the drawn core's gate and RF wiring (50 and 85 fF) stand as loads. The core gain row comes from the extracted core alone with schematic neighbours. None comes from the model, which does not exist yet. The noise figure is an estimate from `.noise` with the switches held in one phase, mapped through gamma = 2/pi^2 and the harmonic shunt resistance.
 
-The figures come from `signoff run signoff/rx.toml`, run whole by `.ci/run` on a clean clone of this revision. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), with LO at 2.44 GHz and the RF tone 10 MHz above it unless stated.
+The figures come from `signoff run signoff/rx.toml` and `signoff run signoff/core.toml`, run whole by `.ci/run` on a clean clone of this revision. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and the project corner ff_hot (1.98 V, 85 C, resistors and capacitors high), with LO at 2.44 GHz and the RF tone 10 MHz above it unless stated. The chip's ground is fed through the package (0.5 nH and 0.2 ohm) as both supplies are, and the outputs are loaded on it.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Conversion gain, weaker of I and Q (dB) | at least 20 | 25.79 | 25.57 | 26.53 | 24.67 | 26.01 |
+| S11, balun included (dB) | at most -8 | -13.8 | -36.4 | -48.0 | -10.4 | -12.0 |
+| S11 with LO at 2.40 and 2.48 GHz (dB) | at most -8, tt | -13.9, -13.9 | | | | |
+| Gain compression at -30 dBm, size (dB) | at most 1 | 0.04 | 0.21 | 0.01 | 0.02 | 0.00 |
+| DSB NF estimate at 10 MHz (dB) | at most 10 | 5.80 | 6.10 | 7.10 | 5.06 | 6.25 |
+| DSB NF estimate in 40 mismatch samples (dB) | 38 of 40 at most 10.5 | | 5.85 to 6.44, 40 of 40 | | | |
+| Power with the LO buffers (mW) | at most 30, tt | 28.57 | | | | |
+| A1 phase margin, phase held off (deg) | at least 45 | 94.0 | 93.0 | 93.4 | 94.8 | 95.6 |
+| Bias settling after a 10 us supply ramp (us) | at most 10 | 0.72 | 1.57 | 1.98 | 0.28 | 0.68 |
+
+The stretch row for the NF estimate at typical (at most 7 dB) reads 5.80 dB. The project's own rows follow, each held at every corner unless stated.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| DSB NF estimate at 1 MHz, in a BLE channel (dB) | at most 10 | 6.81 | 6.77 | 7.60 | 6.78 | 7.19 |
+| M3 above a fifth of its quiescent current at -30 dBm, 40 mismatch samples | 38 of 40 | | 40 of 40 | | | |
+| Overshoot above the supply, LO running and stopped (mV) | at most 150 | 40 | 29 | 30 | 48 | 45 |
+| Quad A on-window at 55% of VDD (ps) | 85 to 100 | 94.3 | 86.9 | 88.8 | 93.5 | 97.3 |
+| Quad A gap between adjacent phases (ps) | at least 2.5 | 8.1 | 15.6 | 13.7 | 8.9 | 5.2 |
+| Quad B on-window at 30% of VDD (ps) | 85 to 100 | 96.5 | 94.2 | 91.3 | 96.9 | 98.6 |
+| Quad B gap between adjacent phases (ps) | at least 2.5 | 6.0 | 8.3 | 11.2 | 5.5 | 3.9 |
+| No overlap of adjacent phases, 40 mismatch samples | 38 of 40 | | | | | 40 of 40 |
+| LO input capacitance, Miller part included (fF) | at most 20 | 17.4 | 16.0 | 17.0 | 17.8 | 18.5 |
+| Core gain, S1 to I and Q, drawn core alone (dB) | at least 21.2 | 25.29 | | 25.22 | 24.96 | |
+
+The core gain row runs at the three corners of the core's own configuration, where DRC (KLayout deck and Magic's full rules) finds no violation and LVS matches 68 devices and 19 ports. The signed compression is -0.04, -0.21, +0.01, -0.02 and -0.00 dB at the five corners, a negative value being a small gain expansion. The figures below are printed by the rx bench on the extracted core for reading and are held to no limit.
+
+| Reading | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Conversion gain, weaker of I and Q (dB) | at least 20 | 27.44 | 27.33 | 27.66 | 26.54 |
-| S11, balun included (dB) | at most -8 | -15.4 | -26.8 | -18.7 | -12.0 |
-| S11 with LO at 2.40 and 2.48 GHz (dB) | at most -8, tt | -15.3, -15.6 | | | |
-| Gain compression at -30 dBm (dB) | at most 1 | -0.04 | -0.12 | -0.04 | 0.01 |
-| DSB NF estimate (dB) | at most 10 | 6.65 | 6.56 | 7.95 | 6.14 |
-| DSB NF estimate in 40 mismatch samples (dB) | 38 of 40 at most 10.5 | | 6.20 to 7.17, 40 of 40 | | |
-| Power with the LO buffers (mW) | at most 30, tt | 26.84 | 18.75 | 18.94 | 33.91 |
-| A1 phase margin, phase held off (deg) | at least 45 | 94.2 | 93.3 | 93.7 | 95.1 |
-| Bias settling after a 10 us supply ramp (us) | at most 10 | 0 | 1.48 | 0.98 | 0 |
+| Power with the LO buffers (mW) | 28.6 | 19.7 | 20.7 | 36.0 | 37.7 |
+| vdd_lo share of power | 0.947 | 0.968 | 0.957 | 0.929 | 0.934 |
+| Quad A on-window at 55% of VDD, smallest and largest (ps) | 96.6, 97.9 | 88.9, 91.4 | 88.9, 91.3 | 95.1, 96.0 | 98.5, 99.5 |
+| Quad A gap (ps) | 4.9 | 11.8 | 11.7 | 6.7 | 3.2 |
+| Quad B on-window at 30% of VDD, smallest and largest (ps) | 97.0, 98.1 | 95.0, 96.9 | 89.6, 91.3 | 97.0, 97.8 | 98.0, 99.3 |
+| Quad B gap (ps) | 4.7 | 6.2 | 11.9 | 4.8 | 3.4 |
+| DC drift across the read window (mV) | 0.19 | 0.97 | 1.06 | 0.02 | 0.33 |
+| Effective R_sw of quad A, quad B, noise bench (ohm) | 38.0, 34.5 | 65.5, 55.3 | 71.4, 68.2 | 25.1, 23.5 | 33.6, 29.6 |
+| Share of output noise from M1N and M1P, 10 MHz | 1.6% | 3.7% | 1.3% | 2.2% | 2.7% |
 
-A negative compression is a small gain expansion at the large input. The power row holds at tt alone, and at ff_cold the receiver draws 33.9 mW. The figures below are printed by the same run for reading and are held to no limit of the specification.
+The rx bench reads quad A's window on the drawn core 1 to 3 ps longer than the LO timing bench, whose loads are estimates. The 1.98 V corner is itself above the 1.95 V rating of the 1.8 V devices, and at ff_cold the supplies ring to 2.03 V after an LO stop. At the crossing ff, 85 C, 1.62 V, run once outside CI, quad B's window is 101.9 ps with a 0.55 ps gap. Both are open items.
 
-| Reading | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| I/Q phase (deg) | -90.0 | -90.0 | -90.0 | -90.0 |
-| vdd_lo share of power | 0.945 | 0.965 | 0.952 | 0.927 |
-| Quad A on-window at 55% of VDD, min gap (ps) | 101.4, 0.99 | 93.5, 8.9 | 78.2, 24.1 | 101.6, 0.78 |
-| Quad B on-window at 30% of VDD, min gap (ps) | 98.1, 4.3 | 89.4, 13.1 | 75.4, 27.0 | 99.5, 2.9 |
-| Largest gate edge, 20 to 80% (ps) | 28.3 | 29.3 | 25.7 | 26.4 |
-| Highest switch gate voltage (V) | 1.86 | 1.56 | 1.45 | 2.06 |
-| Effective R_sw of quad A, quad B (ohm) | 33.5, 24.9 | 45.5, 36.2 | 76.1, 62.6 | 22.5, 17.7 |
-| F_held, held-phase noise factor | 2.53 | 2.67 | 2.57 | 2.63 |
-| Share of output noise from M1N and M1P, from M2 | 1.2%, 21% | 0.4%, 24% | 1.2%, 28% | 1.7%, 15% |
-| Z_s (ohm) and beta seen by phase 0 | 302, -0.49 | 311, -0.52 | 365, -0.41 | 261, -0.57 |
-
-At ff_cold the switch gates overshoot to 2.06 V, above the 1.95 V rating of the 1.8 V devices, and the 1.98 V corner itself is 30 mV above it. The LO windows miss the plan's 85 to 100 ps at ss_hot and exceed 100 ps at tt and ff_cold for quad A, with no overlap of adjacent phases at any corner; both are open items.
-
-Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
+Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 23.5 minutes on 8 cores and 158 CPU minutes on this machine.
 
 ## Use
 

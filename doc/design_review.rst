@@ -226,3 +226,65 @@ one corner or a sweep, and read from its netlists and logs.
      - none
      - Already handled.
      - As case 2.
+
+Review of the changed plan
+--------------------------
+
+The plan with the changes above (in-channel noise, fast settling, M3 headroom,
+the diode cut in the LO drivers, the bench changes and the drawn core) was
+given with the specification alone to a reviewer who had no part in it. The
+reviewer worked the cases by hand and simulated nothing. Each finding was then
+checked against the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - 1
+     - With gm2 of 0.45 mS at about 20 uA, the signal current at -30 dBm
+       would be as large as M3's quiescent current, so M3 would cut off at
+       every corner. X2 sitting 20 mV above the grounded replica would take
+       most of I_M3.
+     - blocking
+     - Not confirmed. M2 runs at 75 to 125 uA, and M3 keeps at least 35% of
+       its quiescent current through the cycle in 40 of 40 samples at
+       ss_cold. The compression row on the receiver is at most 0.21 dB, with
+       X2 at 8 to 28 mV. The replica still returns to ground, so X2's level
+       is a systematic loss of I_M3 that the corners include.
+     - compression row at every corner; m3_headroom_mismatch row.
+   * - 2
+     - The diode cannot end quad A's window against the driver's pull-up,
+       which is still on while the next phase starts, so adjacent phases
+       would overlap, and with every LO input held high the pull-ups and
+       diodes fight statically.
+     - blocking
+     - Not confirmed in operation: the LO timing rows and the rx bench on
+       the drawn core show gaps of 3.2 ps or more and no overlap in 40
+       mismatch samples. The static fight is real: with more than one LO
+       input held high, current flows from the pull-ups through the diodes.
+       The LO must be stopped low, as the lo_stop bench does.
+     - LO timing rows and lo_overlap_mismatch; rx bench readings.
+   * - 3
+     - The LO path switches more than 0.7 pF a phase, 27 to 38 mW.
+     - serious
+     - Partly confirmed: the LO path draws 27.1 mW at tt, over the plan's
+       26 mW LO budget, and the receiver 28.6 mW against the 30 mW row.
+     - power row at tt (rx bench, drawn core).
+   * - 4
+     - The CPU table already sums to more than 120 CPU minutes, and the new
+       benches add to it.
+     - serious
+     - Confirmed: the whole check takes 158 CPU minutes. Listed as open.
+     - The clean-clone run of the whole check.
+   * - 5
+     - The NMOS across the vbp filter resistor would pass only up to about
+       1.39 V, under vbp near 1.40 V at ff and 1.98 V.
+     - minor
+     - Not confirmed: vbp is 0.79 V at ff_cold and 0.89 V at ff_hot, and
+       the bias settles within 0.7 us after the ramp there.
+     - bias_startup row at every corner; rx bench readings of vbp.

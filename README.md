@@ -83,7 +83,7 @@ Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib is needed, and M
 | Port | Direction | Function |
 |---|---|---|
 | rfa, rfb | in | balun ends S1 and S2 (225 ohm each, antiphase); rfa is AC-coupled through C_in, rfb carries M2's DC return to the centre tap |
-| lo0, lo90, lo180, lo270 | in | four-phase 25% LO, 0 V to VDD, at most 20 fF each; stopped low, because two inputs held high make the drivers' diodes conduct statically |
+| lo0, lo90, lo180, lo270 | in | four-phase 25% LO, 0 V to VDD, at most 20 fF each; stopped low, because two adjacent inputs held high make the drivers' diodes conduct statically |
 | out_ip, out_in, out_qp, out_qn | out | baseband outputs, I and Q differential, each loaded by 0.5 pF |
 | vdd | supply | amplifiers and bias, 1.62 to 1.98 V |
 | vdd_lo | supply | LO buffers and drivers |

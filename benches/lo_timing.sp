@@ -16,15 +16,7 @@ LO timing: the LO path alone, both switch quads with their loads, four-phase ben
 .csparam t_stop_v = {34 / f_lo}
 .csparam vdd_v = {vdd}
 
-* supplies and ground through the package, the board at node 0, as in rx_fixture.sp
-vsup sup 0 {vdd}
-lpkg sup sup_l 0.5n
-rpkg sup_l vdd 0.2
-vsup_lo sup_lo 0 {vdd}
-lpkg_lo sup_lo sup_lo_l 0.5n
-rpkg_lo sup_lo_l vdd_lo 0.2
-lpkg_ss 0 ss_l 0.5n
-rpkg_ss ss_l vss 0.2
+.include $ROOT/benches/lib/package.sp
 xdecap vdd vdd_lo vss rx_decap
 
 * four-phase bench clock, 50 ohm, width T/4 at VDD/2

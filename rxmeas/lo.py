@@ -173,24 +173,26 @@ def input_capacitance(time, source, current, f_lo):
     return np.abs(q_rise) / swing, np.abs(q_fall) / swing
 
 
+def quad_timing_figures(time, quads, f_lo):
+    """Window, gap and edge figures in ps of each quad, from {quad: (gates, threshold)}."""
+    figures = {}
+    for quad, (gates, threshold) in quads.items():
+        timing = lo_timing(time, gates, threshold, f_lo)
+        for name in ("window_min", "window_max", "gap_min", "edge_max"):
+            kind, extreme = name.split("_")
+            figures[f"{kind}_{quad}_{extreme}_ps"] = 1e12 * timing[name]
+    return figures
+
+
 def lo_timing_figures(time, gates_a, gates_b, threshold_a, threshold_b, sources, currents, f_lo):
     """Windows, gaps and edges of both quads in ps, and each LO input's capacitance in fF."""
     if len(sources) != 4 or len(currents) != 4:
         raise MeasurementError(f"{len(sources)} clock sources and {len(currents)} currents, expected 4 each")
-    figures = {}
-    edges, gaps = [], []
-    for quad, gates, threshold in (("a", gates_a, threshold_a), ("b", gates_b, threshold_b)):
-        timing = lo_timing(time, gates, threshold, f_lo)
-        figures[f"window_{quad}_min_ps"] = 1e12 * timing["window_min"]
-        figures[f"window_{quad}_max_ps"] = 1e12 * timing["window_max"]
-        figures[f"gap_{quad}_min_ps"] = 1e12 * timing["gap_min"]
-        figures[f"edge_{quad}_max_ps"] = 1e12 * timing["edge_max"]
-        edges.append(timing["edge_max"])
-        gaps.append(timing["gap_min"])
-    figures["edge_max_ps"] = 1e12 * max(edges)
-    figures["gap_min_ps"] = 1e12 * min(gaps)
+    figures = quad_timing_figures(time, {"a": (gates_a, threshold_a), "b": (gates_b, threshold_b)}, f_lo)
+    figures["edge_max_ps"] = max(figures[f"edge_{quad}_max_ps"] for quad in "ab")
+    figures["gap_min_ps"] = min(figures[f"gap_{quad}_min_ps"] for quad in "ab")
     # adjacent phases of neither quad conduct together
-    figures["no_overlap"] = 1.0 if min(gaps) > 0 else 0.0
+    figures["no_overlap"] = 1.0 if figures["gap_min_ps"] > 0 else 0.0
 
     largest = []
     for index, (source, current) in enumerate(zip(sources, currents)):

@@ -4,7 +4,7 @@ import sys
 
 from rxmeas import MeasurementError
 from rxmeas.files import environment, read_scalars, read_wrdata, run_directory
-from rxmeas.lo import effective_resistance, held_resistance, lo_timing, lo_timing_figures
+from rxmeas.lo import effective_resistance, held_resistance, lo_timing_figures, quad_timing_figures
 from rxmeas.noise import device_densities, dsb_nf_db, held_noise, held_switch_noise
 from rxmeas.netlist import read_subckt, transistors
 from rxmeas.transient import (admittance, available_power_dbm, compression, constant, conversion_gain,
@@ -61,13 +61,9 @@ def rx(arguments):
         figures[f"y_{half}_im_ms"] = 1e3 * y.imag
     figures.update(power(time, data["vdd"], data["idd"], data["iddlo"], [f_lo, f_if]))
 
-    for quad in ("a", "b"):
-        gates = [data[f"g{quad}{phase}"] for phase in range(4)]
-        timing = lo_timing(time, gates, constant(data, f"th{quad}"), f_lo)
-        figures[f"window_{quad}_min_ps"] = 1e12 * timing["window_min"]
-        figures[f"window_{quad}_max_ps"] = 1e12 * timing["window_max"]
-        figures[f"gap_{quad}_min_ps"] = 1e12 * timing["gap_min"]
-        figures[f"edge_{quad}_max_ps"] = 1e12 * timing["edge_max"]
+    quads = {quad: ([data[f"g{quad}{phase}"] for phase in range(4)], constant(data, f"th{quad}"))
+             for quad in "ab"}
+    figures.update(quad_timing_figures(time, quads, f_lo))
 
     figures.update(dc_drift([data], DRIFT_LEVELS, drift_tones(f_lo, f_if)))
     return figures

@@ -123,6 +123,7 @@ C {devices/lab_pin.sym} 520 -670 0 0 {name=l91 lab=fsb}
 C {devices/lab_pin.sym} 480 -640 0 0 {name=l92 lab=ta}
 C {devices/lab_pin.sym} 520 -610 0 0 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 520 -640 0 0 {name=l94 lab=vss}
+T {minimum inverter, restores the edge after the slow first stage} 560 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -760 0 0 {name=MTP3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -790 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 680 -760 0 0 {name=l96 lab=fsb}

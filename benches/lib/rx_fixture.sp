@@ -1,15 +1,7 @@
 * the receiver in its bench: package, four-phase clock, RF port, balun and loads
 * the deck sets t_lo, t_edge, n_lo, f_rf and emf
 
-* supplies and ground through the package, the board at node 0
-vsup sup 0 {vdd}
-lpkg sup sup_l 0.5n
-rpkg sup_l vdd 0.2
-vsup_lo sup_lo 0 {vdd}
-lpkg_lo sup_lo sup_lo_l 0.5n
-rpkg_lo sup_lo_l vdd_lo 0.2
-lpkg_ss 0 ss_l 0.5n
-rpkg_ss ss_l vss 0.2
+.include $ROOT/benches/lib/package.sp
 
 * four-phase bench clock, 50 ohm, width T/4 at VDD/2, n_lo pulses a phase (0 never stops)
 * Every phase is held high for the operating point and the first half period, so that

@@ -31,10 +31,9 @@ build/layout/rx_core.gds: layout/rx_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rx_core.tcl </dev/null >magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-# the core as LVS sees it: its leaf cells, and no estimated wire loads
+# the core as LVS sees it, with its leaf cells
 build/netlist/rx_core_lvs.spice: netlist/rx_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
-	cat $(CORE_LEAVES:%=build/netlist/%.spice) > $@
-	grep -v '^cw_' netlist/rx_core.spice >> $@
+	cat $(CORE_LEAVES:%=build/netlist/%.spice) netlist/rx_core.spice > $@
 
 layout-png: build/layout/rx_core.gds
 	$(PYTHON_EXE) doc/layout_png.py build/layout/rx_core.gds doc/rx_core_layout.png

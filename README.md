@@ -62,7 +62,7 @@ The core gain row runs at the three corners of the core's own configuration, whe
 
 The rx bench reads quad A's window on the drawn core 1 to 3 ps longer than the LO timing bench, whose loads are estimates. The 1.98 V corner is itself above the 1.95 V rating of the 1.8 V devices, and at ff_cold the supplies ring to 2.03 V after an LO stop. At the crossing ff, 85 C, 1.62 V, run once outside CI, quad B's window is 101.9 ps with a 0.55 ps gap. Both are open items.
 
-Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 23.5 minutes on 8 cores and 158 CPU minutes on this machine.
+Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 21 minutes on 8 cores and 138 CPU minutes on this machine (an earlier run of the same benches under more load, 23.5 and 158).
 
 ## Use
 

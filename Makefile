@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rx test pytest signoff layout layout-png clean
+.PHONY: all netlists rx test pytest signoff layout layout-png model clean
 
 all: netlists
 
@@ -38,19 +38,37 @@ build/netlist/rx_core_lvs.spice: netlist/rx_core.spice $(CORE_LEAVES:%=build/net
 layout-png: build/layout/rx_core.gds
 	$(PYTHON_EXE) doc/layout_png.py build/layout/rx_core.gds doc/rx_core_layout.png
 
+MODEL_SOURCES := $(addprefix model/,complex_pkg.sv rf_network_pkg.sv baseband_pkg.sv rx_model_pkg.sv model_tb.sv)
+
+model: build/model/Vmodel_tb
+
+# lint: the testbench reads the mixer current, which Verilator counts as unused
+build/model/Vmodel_tb: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary -O2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module model_tb \
+	    -Mdir build/model -o Vmodel_tb $(MODEL_SOURCES) >build/model/verilator.log 2>&1 \
+	    || { tail -20 build/model/verilator.log; exit 1; }
+
 rx: netlists layout
 	signoff sim signoff/rx.toml rx --corner tt
 
 test: pytest signoff
 
-pytest: netlists
+pytest: netlists model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration but the locked limits; signoff exits non-zero on SIGNOFF FAIL
-signoff: netlists layout
+signoff: netlists layout model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"; cat signoff/pending
 
 clean:
 	rm -rf build
+
+.PHONY: datasheet
+
+# results tables from the last signoff run of each configuration, curves from doc/records
+datasheet:
+	$(PYTHON) doc/results.py
+	$(PYTHON) doc/plots.py

@@ -72,3 +72,35 @@ clean:
 datasheet:
 	$(PYTHON) doc/results.py
 	$(PYTHON) doc/plots.py
+
+# records of the model at tt, from the parameters that the model bench fits there
+record-model: netlists layout model
+	signoff sim signoff/rx.toml model --corner tt --samples 0
+	$(PYTHON) -m rxmeas.model_records build/signoff/rx.sim.model/spec/model/tt/gain.params
+
+# records too long for CI, written under doc/records whether the run passes or fails
+
+RECORDS := build/records
+TWO_TONE_DBM := -20,-26
+NF_IF_HZ := 1e5,1.8e5,3.2e5,5.6e5,1e6,1.8e6,3.2e6,5.6e6,1e7,2e7
+
+.PHONY: record-two-tone record-nf-if
+
+record-two-tone: netlists layout
+	@mkdir -p $(RECORDS) doc/records
+	/usr/bin/time -o $(RECORDS)/two_tone.time -f '%U %S %e' \
+	    signoff sim records/transistor.toml two_tone --corner tt --samples 0 --at p_tone_dbm=$(TWO_TONE_DBM) \
+	    -j 2 --out $(RECORDS)/two_tone >$(RECORDS)/two_tone.log 2>&1; \
+	status=$$?; cat $(RECORDS)/two_tone.log; \
+	$(PYTHON) -m rxmeas.records two-tone --status $$status --log $(RECORDS)/two_tone.log \
+	    --time $(RECORDS)/two_tone.time --runs $(RECORDS)/two_tone/spec/two_tone --output doc/records/two_tone_tt
+
+record-nf-if: netlists layout
+	@mkdir -p $(RECORDS) doc/records
+	/usr/bin/time -o $(RECORDS)/nf_if.time -f '%U %S %e' \
+	    signoff sim signoff/rx.toml nf --corner tt --samples 0 --at f_if=$(NF_IF_HZ) \
+	    -j 2 --out $(RECORDS)/nf_if >$(RECORDS)/nf_if.log 2>&1; \
+	status=$$?; cat $(RECORDS)/nf_if.log; \
+	$(PYTHON) -m rxmeas.records nf-if --status $$status --log $(RECORDS)/nf_if.log \
+	    --time $(RECORDS)/nf_if.time --runs $(RECORDS)/nf_if/spec/nf --values $(RECORDS)/nf_if/spec/values.csv \
+	    --points $(NF_IF_HZ) --output doc/records/nf_if_tt.csv

@@ -103,6 +103,24 @@ package complex_pkg;
     return result;
   endfunction
 
+  function automatic matrix_t matrix_scale(matrix_t x, real factor);
+    matrix_t result;
+    result.aa = scale(x.aa, factor);
+    result.ab = scale(x.ab, factor);
+    result.ba = scale(x.ba, factor);
+    result.bb = scale(x.bb, factor);
+    return result;
+  endfunction
+
+  function automatic matrix_t matrix_conj(matrix_t x);
+    matrix_t result = x;
+    result.aa.im = -x.aa.im;
+    result.ab.im = -x.ab.im;
+    result.ba.im = -x.ba.im;
+    result.bb.im = -x.bb.im;
+    return result;
+  endfunction
+
   function automatic pair_t apply(matrix_t x, pair_t v);
     return pair(add(mul(x.aa, v.a), mul(x.ab, v.b)), add(mul(x.ba, v.a), mul(x.bb, v.b)));
   endfunction

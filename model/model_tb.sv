@@ -6,7 +6,7 @@ module model_tb;
   import baseband_pkg::*;
   import rx_model_pkg::*;
 
-  localparam int MAX_READS = 64;
+  localparam int MAX_READS = 256;
   localparam string ORDER[10] = '{"00", "10", "01", "20", "11", "02", "30", "21", "12", "03"};
 
   real value[string];
@@ -48,7 +48,7 @@ module model_tb;
     int reads, steps, settle_steps;
     real dt, t, i_out, q_out, settled_time;
     real read_frequency[MAX_READS];
-    complex_t read_i[MAX_READS], read_q[MAX_READS];
+    complex_t read_i[MAX_READS], read_q[MAX_READS], read_x1[MAX_READS], read_x2[MAX_READS];
     pair_t v_tone, i_tone;
     real peak_x1, peak_y1, peak_z, peak_x2;
     complex_t gamma;
@@ -66,8 +66,7 @@ module model_tb;
     rf.c_rf_b = get("c_rf_b");
     rf.r_sw_a = get("r_sw_a");
     rf.r_sw_b = get("r_sw_b");
-    rf.r_sh_a = get("r_sh_a");
-    rf.r_sh_b = get("r_sh_b");
+    rf = with_harmonic_shunts(rf, get("f_lo"));
 
     bb.a1_x = get_cubic("a1_x");
     bb.a1_y = get_cubic("a1_y");
@@ -91,6 +90,8 @@ module model_tb;
       read_frequency[n] = get($sformatf("read%0d_frequency", n));
       read_i[n] = cx(0.0);
       read_q[n] = cx(0.0);
+      read_x1[n] = cx(0.0);
+      read_x2[n] = cx(0.0);
     end
 
     dt = get("dt");
@@ -117,6 +118,8 @@ module model_tb;
         automatic complex_t turn = expj(-2.0 * PI * read_frequency[b] * t);
         read_i[b] = add(read_i[b], scale(turn, i_out));
         read_q[b] = add(read_q[b], scale(turn, q_out));
+        read_x1[b] = add(read_x1[b], scale(turn, rx.state.phase[0].x1));
+        read_x2[b] = add(read_x2[b], scale(turn, rx.state.phase[0].x2));
       end
       begin
         automatic complex_t turn = expj(-2.0 * PI * rx.tone_offset[0] * rx.time_s);
@@ -134,6 +137,8 @@ module model_tb;
     for (int b = 0; b < reads; b++) begin
       $display("read%0d_i_amp = %.9e", b, 2.0 * magnitude(read_i[b]) / steps);
       $display("read%0d_q_amp = %.9e", b, 2.0 * magnitude(read_q[b]) / steps);
+      $display("read%0d_x1_amp = %.9e", b, 2.0 * magnitude(read_x1[b]) / steps);
+      $display("read%0d_x2_amp = %.9e", b, 2.0 * magnitude(read_x2[b]) / steps);
     end
 
     // per volt of the first tone's EMF
@@ -141,6 +146,8 @@ module model_tb;
     i_tone = pair_scale(i_tone, inv(scale(rx.tone_emf[0], steps)));
     gamma = reflection(rf, rx.f_lo + rx.tone_offset[0], v_tone, i_tone);
     $display("s11_db = %.6f", 20.0 * $log10(magnitude(gamma)));
+    $display("r_sh_a = %.6e", inv(rf.y_sh.aa).re);
+    $display("r_sh_b = %.6e", inv(rf.y_sh.bb).re);
     $display("peak_x1 = %.6e", peak_x1);
     $display("peak_y1 = %.6e", peak_y1);
     $display("peak_z = %.6e", peak_z);

@@ -16,9 +16,10 @@ package rf_network_pkg;
     real c_rf_b;
     real r_sw_a;
     real r_sw_b;
-    real r_sh_a;
-    real r_sh_b;
+    matrix_t y_sh;
   } rf_params_t;
+
+  localparam int HARMONICS = 101;
 
   // voltages at two ports for one volt of port EMF, and the impedance behind them
   typedef struct {
@@ -76,16 +77,46 @@ package rf_network_pkg;
     return result;
   endfunction
 
-  // the network seen from the mixer nodes, harmonic shunts included
-  function automatic thevenin_t mixer_source(rf_params_t p, real f);
+  // the network seen from the quads' RF nodes
+  function automatic thevenin_t rf_source(rf_params_t p, real f);
     real omega = 2.0 * PI * f;
     thevenin_t t = balun(p, f);
     t = shunt(t, cx(0.0, omega * p.c_s1), cx(0.0, omega * p.c_rf_b));
     t = series(t, cx(0.0, -1.0 / (omega * p.c_in)), cx(0.0));
-    t = shunt(t, cx(0.0, omega * p.c_rf_a), cx(0.0));
-    t = series(t, cx(p.r_sw_a), cx(p.r_sw_b));
-    t = shunt(t, cx(1.0 / p.r_sh_a), cx(1.0 / p.r_sh_b));
-    return t;
+    return shunt(t, cx(0.0, omega * p.c_rf_a), cx(0.0));
+  endfunction
+
+  // the network seen from the mixer nodes, harmonic shunts included
+  function automatic thevenin_t mixer_source(rf_params_t p, real f);
+    thevenin_t t = series(rf_source(p, f), cx(p.r_sw_a), cx(p.r_sw_b));
+    thevenin_t result;
+    matrix_t y = matrix_inverse(t.z);
+    result.z = matrix_inverse(matrix_add(y, p.y_sh));
+    result.emf = apply(result.z, apply(y, t.emf));
+    return result;
+  endfunction
+
+  // The quads re-radiate the LO harmonics n = -3, 5, -7, 9 ... of their baseband voltages,
+  // with a weight 1/n^2 against the fundamental, through their switches into the network,
+  // so Y_sh = sum (Z_s(n f_lo) + R_sw)^-1 / n^2, conjugated for negative n. Both quads
+  // re-radiate at once and the balun couples them, so Y_sh is a matrix. A resistive
+  // source gives the familiar 4.3 (R_s + R_sw) on its diagonal. The tail beyond the last
+  // harmonic keeps the last impedance.
+  function automatic rf_params_t with_harmonic_shunts(rf_params_t p, real f_lo);
+    rf_params_t result = p;
+    matrix_t branch;
+    real weight, tail = PI * PI / 8.0 - 1.0;
+    result.y_sh = diagonal(cx(0.0), cx(0.0));
+    for (int n = 3; n <= HARMONICS; n += 2) begin
+      thevenin_t t = series(rf_source(p, n * f_lo), cx(p.r_sw_a), cx(p.r_sw_b));
+      branch = matrix_inverse(t.z);
+      if (n % 4 == 3) branch = matrix_conj(branch);
+      weight = 1.0 / (n * n);
+      tail -= weight;
+      result.y_sh = matrix_add(result.y_sh, matrix_scale(branch, weight));
+    end
+    result.y_sh = matrix_add(result.y_sh, matrix_scale(branch, tail));
+    return result;
   endfunction
 
   // reflection at the port for one volt of EMF, from the mixer nodes' voltages v_m and the
@@ -95,8 +126,9 @@ package rf_network_pkg;
     windings_t w = windings(p, f);
     complex_t i_sw_a, i_sw_b, v_rf_a, v_rf_b, i_up_a, v_s1, i_s1, i_s2, i_primary, v_port;
 
-    i_sw_a = add(i_m.a, scale(v_m.a, 1.0 / p.r_sh_a));
-    i_sw_b = add(i_m.b, scale(v_m.b, 1.0 / p.r_sh_b));
+    pair_t i_sh = apply(p.y_sh, v_m);
+    i_sw_a = add(i_m.a, i_sh.a);
+    i_sw_b = add(i_m.b, i_sh.b);
     v_rf_a = add(v_m.a, scale(i_sw_a, p.r_sw_a));
     v_rf_b = add(v_m.b, scale(i_sw_b, p.r_sw_b));
     i_up_a = add(i_sw_a, mul(cx(0.0, omega * p.c_rf_a), v_rf_a));

@@ -10,15 +10,14 @@ import numpy as np
 from rxmeas import MeasurementError
 from rxmeas.files import environment, read_text, read_wrdata, run_directory
 from rxmeas.lo import effective_resistance
-from rxmeas.spice import ROOT, run_deck
+from rxmeas.netlist import capacitance_on, spice_number, subckt_statements
+from rxmeas.spice import ROOT, environment_path, run_deck
 
 BINARY = ROOT / "build" / "model" / "Vmodel_tb"
 ORDER = ("00", "10", "01", "20", "11", "02", "30", "21", "12", "03")
 CUBICS = ("a1_x", "a1_y", "m3_z", "a2_z")
 
 R_PORT = 50.0
-R_A = 225.0
-HARMONIC_SHUNT = 4.3
 LOAD = 0.5e-12
 
 DT = 2e-12
@@ -31,12 +30,15 @@ EDGES = (2.40e9, 2.48e9)
 OOB_TONES = (80e6, 159e6)
 IB_TONES = (3e6, 5e6)
 F_IM3 = 1e6
-P_OOB_DBM = -20.0
+P_OOB_DBM = -26.0
 P_IB_DBM = -40.0
 
 P1DB_START_DBM = -40.0
 P1DB_STEP_DB = 2.0
 P1DB_STOP_DBM = 0.0
+
+# deviations that the block deck's DC grids span, so that the cubics hold
+RANGES = {"peak_x1": 0.06, "peak_y1": 0.1, "peak_z": 0.15, "peak_x2": 0.04}
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
@@ -84,7 +86,7 @@ def whole_window(frequencies, least):
     """Shortest window of at least least seconds holding whole periods of every frequency."""
     grid = 1e3
     steps = [round(f / grid) for f in frequencies]
-    if any(step <= 0 or abs(step * grid - f) > 1e-6 * f for step, f in zip(steps, frequencies)):
+    if any(step <= 0 or abs(step * grid - f) > 1e-9 * f for step, f in zip(steps, frequencies)):
         raise MeasurementError(f"frequencies {frequencies} are not on a {grid:g} Hz grid")
     period = 1 / (grid * math.gcd(*steps))
     return period * math.ceil(least / period - 1e-9)
@@ -106,16 +108,6 @@ def read_balun(path=ROOT / "benches" / "lib" / "balun.sp"):
     return {name: spice_number(defaults[key]) for key, name in names.items()}
 
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise MeasurementError(f"not a SPICE number: {text}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
 def switch_resistances(directory, f_lo):
     """Each quad's switch resistance over its own gate waveform, from the held-phase deck."""
     gates = read_wrdata(directory / "gates.dat", ["time", "ga0", "gb0"])
@@ -127,13 +119,24 @@ def switch_resistances(directory, f_lo):
     return resistances
 
 
-def assemble(switches, phase, wiring, balun):
+# nets of the drawn core whose extracted wiring adds to a node of the model
+DRAWN_NETS = {"c_rf_a": "rf_a", "c_x1": "x1_0", "c_y1": "y1_0", "c_z": "out0", "c_x2": "x2_0"}
+
+
+def drawn_wiring(netlist, subckt="rx_core"):
+    """Extracted wiring of the drawn core on the model's nodes, every capacitor on a net taken
+    to ground; zero where the core is a schematic, which has no capacitor lines."""
+    statements = subckt_statements(netlist, subckt)
+    if not any(fields[0].lower().startswith("c") for fields in statements):
+        return {name: 0.0 for name in DRAWN_NETS}
+    return {name: capacitance_on(netlist, subckt, net) for name, net in DRAWN_NETS.items()}
+
+
+def assemble(switches, phase, wiring, balun, drawn):
     """The model's parameters from the block results, node by node."""
     values = dict(balun)
     values["r_port"] = R_PORT
     values.update(switches)
-    for quad in "ab":
-        values[f"r_sh_{quad}"] = HARMONIC_SHUNT * (R_A + switches[f"r_sw_{quad}"])
     values["c_s1"] = wiring["c_s1_wire"]
     values["c_in"] = phase["c_in"]
     values["c_rf_a"] = phase["c_qa_rf"]
@@ -148,6 +151,8 @@ def assemble(switches, phase, wiring, balun):
     values["c_y1"] = phase["c_a1_y"] + phase["c_m3_y"]
     values["c_z"] = phase["c_m3_z"] + phase["c_a2_z"] + wiring["c_out_wire"] + LOAD
     values["c_x2"] = phase["c_qb_x"] + phase["c_a2_x2"] + wiring["c_x2_wire"]
+    for name, value in drawn.items():
+        values[name] += value
     for name, value in values.items():
         if not math.isfinite(value):
             raise MeasurementError(f"model parameter {name} is {value}")
@@ -156,12 +161,21 @@ def assemble(switches, phase, wiring, balun):
 
 def block_parameters(directory, f_lo):
     """Simulate the blocks at this corner and assemble the model's parameters."""
-    from rxmeas.blocks import phase_parameters, rf_wiring
+    from rxmeas.blocks import phase_parameters, rf_wiring, run_phase
 
     run_deck(ROOT / "benches" / "nf.sp", directory, "lo")
-    run_deck(ROOT / "benches" / "model" / "phase.sp", directory, "phase")
-    return assemble(switch_resistances(directory, f_lo), phase_parameters(directory), rf_wiring(ROOT),
-                    read_balun())
+    switches = switch_resistances(directory, f_lo)
+    balun = read_balun()
+    run_phase(directory, return_resistance(switches["r_sw_b"], balun))
+    return assemble(switches, phase_parameters(directory), rf_wiring(ROOT), balun,
+                    drawn_wiring(environment_path("SIGNOFF_NETLIST")))
+
+
+def return_resistance(r_sw_b, balun):
+    """DC resistance from one X2 node to ground: its switch, on a quarter of the time, and a
+    quarter share of the half winding's loss resistance, which carries all four phases."""
+    half = 2 * math.pi * balun["f_q"] * 2.25 * balun["l_primary"] / balun["q"]
+    return 4 * r_sw_b + 4 * half
 
 
 # model runs
@@ -209,6 +223,18 @@ def run_model(values, directory, name, binary=BINARY):
     return printed
 
 
+def within_ranges(printed, name):
+    outside = [f"{peak} {printed[peak]:.3g} V > {limit:g} V" for peak, limit in RANGES.items()
+               if printed[peak] > limit]
+    if outside:
+        raise OutsideRange(f"model run {name} leaves the fitted range: {', '.join(outside)}")
+    return printed
+
+
+class OutsideRange(MeasurementError):
+    """A node swings beyond the deviations that its cubic was fitted over."""
+
+
 def read_amplitudes(printed, count):
     try:
         return [(printed[f"read{n}_i_amp"], printed[f"read{n}_q_amp"]) for n in range(count)]
@@ -218,7 +244,7 @@ def read_amplitudes(printed, count):
 
 def single_tone(circuit, directory, name, f_lo, offset, p_dbm, least=100e-9):
     values = run_values(circuit, f_lo, [(offset, p_dbm)], [offset], whole_window([offset], least))
-    printed = run_model(values, directory, name)
+    printed = within_ranges(run_model(values, directory, name), name)
     (i_amp, q_amp), = read_amplitudes(printed, 1)
     emf = emf_volts(p_dbm)
     return {"gain_i_db": gain_db(i_amp, emf), "gain_q_db": gain_db(q_amp, emf),
@@ -230,7 +256,7 @@ def two_tone(circuit, directory, name, f_lo, tones, p_dbm, gain_at_im3):
     """IIP3 of the weaker of I and Q, from two equal tones whose IM3 falls at F_IM3."""
     window = whole_window([F_IM3, *tones], 1e-6)
     values = run_values(circuit, f_lo, [(tones[0], p_dbm), (tones[1], p_dbm)], [F_IM3], window, reference=F_IM3)
-    (im3_i, im3_q), = read_amplitudes(run_model(values, directory, name), 1)
+    (im3_i, im3_q), = read_amplitudes(within_ranges(run_model(values, directory, name), name), 1)
     return min(iip3_dbm(p_dbm, im3_i, gain_at_im3["gain_i_db"]), iip3_dbm(p_dbm, im3_q, gain_at_im3["gain_q_db"]))
 
 
@@ -239,7 +265,10 @@ def p1db_sweep(circuit, directory, f_lo, f_if):
     gains.append(single_tone(circuit, directory, "p1db_small", f_lo, f_if, P_SMALL_DBM)["gain_db"])
     level = P1DB_START_DBM
     while level <= P1DB_STOP_DBM:
-        gains.append(single_tone(circuit, directory, f"p1db_{level:+.0f}", f_lo, f_if, level)["gain_db"])
+        try:
+            gains.append(single_tone(circuit, directory, f"p1db_{level:+.0f}", f_lo, f_if, level)["gain_db"])
+        except OutsideRange:
+            break
         levels.append(level)
         if gains[0] - gains[-1] >= 1.0:
             break
@@ -259,8 +288,13 @@ def model_figures(circuit, directory, f_lo, f_if):
     figures["oob_iip3_dbm"] = two_tone(circuit, directory, "oob", f_lo, OOB_TONES, P_OOB_DBM, at_im3)
     figures["ib_iip3_dbm"] = two_tone(circuit, directory, "inband", f_lo, IB_TONES, P_IB_DBM, at_im3)
 
+    # the cubics hold only over the deck's grids, so a sweep that leaves them before the
+    # gain has fallen 1 dB gives a lower bound
     levels, gains = p1db_sweep(circuit, directory, f_lo, f_if)
-    figures["p1db_dbm"] = p1db_dbm(levels, gains)
+    if gains[0] - min(gains) >= 1.0:
+        figures["p1db_dbm"] = p1db_dbm(levels, gains)
+    else:
+        figures["p1db_above_dbm"] = levels[-1]
     return figures
 
 

@@ -62,8 +62,8 @@ def _expand(text, root, cells, depth):
 def run_deck(template, directory, name=None, header=None, netlist=None, root=ROOT, minutes=30):
     """Run a deck template in directory through ngspice; the log is NAME.log."""
     directory = Path(directory)
-    header = header or _environment_path("SIGNOFF_HEADER")
-    netlist = netlist or _environment_path("SIGNOFF_NETLIST")
+    header = header or environment_path("SIGNOFF_HEADER")
+    netlist = netlist or environment_path("SIGNOFF_NETLIST")
     name = name or Path(template).stem
     deck = directory / f"{name}.cir"
     log = directory / f"{name}.log"
@@ -86,7 +86,7 @@ def run_deck(template, directory, name=None, header=None, netlist=None, root=ROO
     return log
 
 
-def _environment_path(name):
+def environment_path(name):
     value = os.environ.get(name)
     if not value:
         raise MeasurementError(f"{name} is not set")

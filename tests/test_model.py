@@ -9,7 +9,7 @@ from tests.conftest import ROOT
 
 GAMMA = 2 / math.pi ** 2
 R_SW = 20.0
-R_SH = 1000.0
+R_SH = (112.5 + R_SW) / (math.pi ** 2 / 8 - 1)
 R_LOAD = 1000.0
 G_FOLLOW = 1e-3
 
@@ -29,7 +29,7 @@ def ideal_receiver(c_x1=1e-13, cube=0.0):
     """An ideal 1:3 balun, quad A alone on a resistor, Y1 and Z following X1 (Y1 = X1 + cube X1^3)."""
     values = {"r_port": 50.0, "l_primary": 1e-3, "coupling": 1.0, "q": 1e15, "f_q": 2.44e9,
               "c_s1": 0.0, "c_in": 1.0, "c_rf_a": 0.0, "c_rf_b": 0.0,
-              "r_sw_a": R_SW, "r_sw_b": 1e12, "r_sh_a": R_SH, "r_sh_b": 1e12,
+              "r_sw_a": R_SW, "r_sw_b": 1e12,
               "a2_z_z": 0.0, "a2_kc": 1.0, "c_x1": c_x1, "c_y1": 1e-13, "c_z": 1e-13, "c_x2": 1e-12}
     parts = {"a1_x": cubic(c10=1 / R_LOAD), "a1_y": cubic(c10=-G_FOLLOW, c01=G_FOLLOW, c30=-G_FOLLOW * cube),
              "m3_z": cubic(c10=-G_FOLLOW, c01=G_FOLLOW), "a2_z": cubic()}

@@ -271,11 +271,11 @@ def test_deck_on_the_cells_at_typical(tmp_path):
     run.mkdir()
     run_phase(run, 186.0, header, cells)
 
-    # no DC flows through Rf, and quad B holds x2
+    # no DC flows through Rf, and M2's current returns through r_return
     levels = read_scalars(run / "quiescent.txt", ["x1_q", "y1_q", "x2_q", "z_q"])
     assert levels["y1_q"] == pytest.approx(levels["x1_q"], abs=1e-6)
     assert 0.6 < levels["x1_q"] < 1.1
-    assert levels["x2_q"] == 0
+    assert 0.005 < levels["x2_q"] < 0.05
     assert 0.2 < levels["z_q"] < 1.0
 
     # a1_amp's x port sees Rf alone at DC, which the AC table confirms

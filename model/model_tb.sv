@@ -16,14 +16,35 @@ module model_tb;
     return value[name];
   endfunction
 
-  function automatic real larger(real peak, real sample);
-    return sample < 0.0 ? (-sample > peak ? -sample : peak) : (sample > peak ? sample : peak);
+  function automatic real larger(real high, real sample);
+    return sample > high ? sample : high;
+  endfunction
+
+  function automatic real smaller(real low, real sample);
+    return sample < low ? sample : low;
   endfunction
 
   function automatic cubic_t get_cubic(string prefix);
     cubic_t c;
     foreach (ORDER[n]) c[n] = get({prefix, "_", ORDER[n]});
     return c;
+  endfunction
+
+  // table NAME: NAME_table_u0, _du, _nu, _w0, _dw, _nw and NAME_table_0 ... in rows of w
+  function automatic table_t get_table(string prefix);
+    table_t t;
+    t.u0 = get({prefix, "_table_u0"});
+    t.du = get({prefix, "_table_du"});
+    t.nu = int'(get({prefix, "_table_nu"}));
+    t.w0 = get({prefix, "_table_w0"});
+    t.dw = get({prefix, "_table_dw"});
+    t.nw = int'(get({prefix, "_table_nw"}));
+    if (t.nu < 2 || t.nw < 2 || t.du <= 0.0 || t.dw <= 0.0) $fatal(1, "table %s has no grid", prefix);
+    t.value = new[t.nu * t.nw];
+    foreach (t.value[n]) t.value[n] = get($sformatf("%s_table_%0d", prefix, n));
+    t.origin = 0.0;
+    t.origin = baseband_pkg::lookup(t, 0.0, 0.0);
+    return t;
   endfunction
 
   task automatic read_parameters();
@@ -50,7 +71,7 @@ module model_tb;
     real read_frequency[MAX_READS];
     complex_t read_i[MAX_READS], read_q[MAX_READS], read_x1[MAX_READS], read_x2[MAX_READS];
     pair_t v_tone, i_tone;
-    real peak_x1, peak_y1, peak_z, peak_x2;
+    real high_x1, high_y1, high_z, high_x2, low_x1, low_y1, low_z, low_x2;
     complex_t gamma;
 
     read_parameters();
@@ -78,6 +99,13 @@ module model_tb;
     bb.c_y1 = get("c_y1");
     bb.c_z = get("c_z");
     bb.c_x2 = get("c_x2");
+    bb.large_signal = value.exists("large_signal") && get("large_signal") != 0.0;
+    if (bb.large_signal) begin
+      bb.a1_x_table = get_table("a1_x");
+      bb.a1_y_table = get_table("a1_y");
+      bb.m3_z_table = get_table("m3_z");
+      bb.a2_z_table = get_table("a2_z");
+    end
 
     rx = new(rf, bb, get("f_lo"), get("f_reference"));
     for (int n = 0; n < int'(get("tones")); n++)
@@ -105,10 +133,14 @@ module model_tb;
     // single-bin transforms over the read window, and the mixer nodes at tone 0
     v_tone = pair(cx(0.0), cx(0.0));
     i_tone = pair(cx(0.0), cx(0.0));
-    peak_x1 = 0.0;
-    peak_y1 = 0.0;
-    peak_z = 0.0;
-    peak_x2 = 0.0;
+    high_x1 = 0.0;
+    high_y1 = 0.0;
+    high_z = 0.0;
+    high_x2 = 0.0;
+    low_x1 = 0.0;
+    low_y1 = 0.0;
+    low_z = 0.0;
+    low_x2 = 0.0;
     for (int n = 0; n < steps; n++) begin
       rx.step(dt);
       t = rx.time_s - settled_time;
@@ -127,10 +159,14 @@ module model_tb;
         i_tone = pair_add(i_tone, pair_scale(rx.i_mixer, turn));
       end
       for (int k = 0; k < PHASES; k++) begin
-        peak_x1 = larger(peak_x1, rx.state.phase[k].x1);
-        peak_y1 = larger(peak_y1, rx.state.phase[k].y1);
-        peak_z = larger(peak_z, rx.state.phase[k].z);
-        peak_x2 = larger(peak_x2, rx.state.phase[k].x2);
+        high_x1 = larger(high_x1, rx.state.phase[k].x1);
+        low_x1 = smaller(low_x1, rx.state.phase[k].x1);
+        high_y1 = larger(high_y1, rx.state.phase[k].y1);
+        low_y1 = smaller(low_y1, rx.state.phase[k].y1);
+        high_z = larger(high_z, rx.state.phase[k].z);
+        low_z = smaller(low_z, rx.state.phase[k].z);
+        high_x2 = larger(high_x2, rx.state.phase[k].x2);
+        low_x2 = smaller(low_x2, rx.state.phase[k].x2);
       end
     end
 
@@ -148,10 +184,14 @@ module model_tb;
     $display("s11_db = %.6f", 20.0 * $log10(magnitude(gamma)));
     $display("r_sh_a = %.6e", inv(rf.y_sh.aa).re);
     $display("r_sh_b = %.6e", inv(rf.y_sh.bb).re);
-    $display("peak_x1 = %.6e", peak_x1);
-    $display("peak_y1 = %.6e", peak_y1);
-    $display("peak_z = %.6e", peak_z);
-    $display("peak_x2 = %.6e", peak_x2);
+    $display("high_x1 = %.6e", high_x1);
+    $display("low_x1 = %.6e", low_x1);
+    $display("high_y1 = %.6e", high_y1);
+    $display("low_y1 = %.6e", low_y1);
+    $display("high_z = %.6e", high_z);
+    $display("low_z = %.6e", low_z);
+    $display("high_x2 = %.6e", high_x2);
+    $display("low_x2 = %.6e", low_x2);
     $display("steps = %0d", settle_steps + steps);
     $finish;
   end

@@ -142,6 +142,49 @@ def slope_at_zero(path, variable, current, limit=FIT_LIMIT):
     return float(np.polyfit(columns[variable][nearest], columns[current][nearest], 4)[3]), residual
 
 
+# wide tables of the large-signal runs: file, the two variables and the current
+TABLES = {
+    "a1_x": ("a1_wide.dat", "x", "y", "i_x"),
+    "a1_y": ("a1_wide.dat", "x", "y", "i_y"),
+    "m3_z": ("m3_wide.dat", "y", "z", "i_z"),
+    "a2_z": ("a2_wide.dat", "g", "z", "i_z"),
+}
+
+
+def grid_table(first, second, current):
+    """A full, evenly stepped grid as (first values, second values, current[i, j])."""
+    first, second, current = (np.asarray(values, dtype=float) for values in (first, second, current))
+    axes = []
+    for values in (first, second):
+        axis = np.unique(np.round(values, 9))
+        steps = np.diff(axis)
+        if len(axis) < 2 or not np.allclose(steps, steps[0], rtol=1e-3):
+            raise MeasurementError("the grid is not evenly stepped")
+        axes.append(axis)
+    if len(current) != len(axes[0]) * len(axes[1]):
+        raise MeasurementError(f"{len(current)} points for a grid of {len(axes[0])} by {len(axes[1])}")
+    grid = np.full((len(axes[0]), len(axes[1])), np.nan)
+    rows = np.searchsorted(axes[0], np.round(first, 9))
+    columns = np.searchsorted(axes[1], np.round(second, 9))
+    grid[rows, columns] = current
+    if np.isnan(grid).any() or not np.isfinite(grid).all():
+        raise MeasurementError("the grid has a missing or repeated point")
+    return axes[0], axes[1], grid
+
+
+def phase_tables(directory):
+    """The wide grids of the port currents, for the large-signal runs of the model."""
+    tables = {}
+    for name, (table, first, second, current) in TABLES.items():
+        path = Path(directory) / table
+        columns = read_wrdata(path, (first, second, current))
+        try:
+            tables[name] = grid_table(columns[first], columns[second], columns[current])
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+    return tables
+
+
 def admittance(path):
     """Frequency and complex admittance, current over voltage, of a one-row AC table."""
     columns = read_wrdata(path, ("frequency", "v_re", "v_im", "i_re", "i_im"))

@@ -34,11 +34,11 @@ P_OOB_DBM = -26.0
 P_IB_DBM = -40.0
 
 P1DB_START_DBM = -40.0
-P1DB_STEP_DB = 2.0
+P1DB_STEP_DB = 1.0
 P1DB_STOP_DBM = 0.0
 
 # deviations that the block deck's DC grids span, so that the cubics hold
-RANGES = {"peak_x1": 0.06, "peak_y1": 0.1, "peak_z": 0.15, "peak_x2": 0.04}
+RANGES = {"x1": (-0.06, 0.06), "y1": (-0.1, 0.1), "z": (-0.15, 0.15), "x2": (-0.04, 0.04)}
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
@@ -161,14 +161,50 @@ def assemble(switches, phase, wiring, balun, drawn):
 
 def block_parameters(directory, f_lo):
     """Simulate the blocks at this corner and assemble the model's parameters."""
-    from rxmeas.blocks import phase_parameters, rf_wiring, run_phase
+    from rxmeas.blocks import phase_parameters, phase_tables, rf_wiring, run_phase
 
     run_deck(ROOT / "benches" / "nf.sp", directory, "lo")
     switches = switch_resistances(directory, f_lo)
     balun = read_balun()
     run_phase(directory, return_resistance(switches["r_sw_b"], balun))
-    return assemble(switches, phase_parameters(directory), rf_wiring(ROOT), balun,
-                    drawn_wiring(environment_path("SIGNOFF_NETLIST")))
+    circuit = assemble(switches, phase_parameters(directory), rf_wiring(ROOT), balun,
+                       drawn_wiring(environment_path("SIGNOFF_NETLIST")))
+    circuit.update(table_values(phase_tables(directory)))
+    return circuit
+
+
+def table_values(tables):
+    """The tables as model parameters: NAME_table_u0, _du, _nu, _w0, _dw, _nw, NAME_table_N."""
+    values = {}
+    for name, (first, second, grid) in tables.items():
+        values.update({f"{name}_table_u0": first[0], f"{name}_table_du": first[1] - first[0],
+                       f"{name}_table_nu": len(first), f"{name}_table_w0": second[0],
+                       f"{name}_table_dw": second[1] - second[0], f"{name}_table_nw": len(second)})
+        values.update({f"{name}_table_{n}": value for n, value in enumerate(grid.ravel())})
+    return values
+
+
+def table_ranges(circuit):
+    """The deviations that the tables span, as limits of the nodes in a large-signal run."""
+    def span(name, axis):
+        start = circuit[f"{name}_table_{axis}0"]
+        return start, start + (circuit[f"{name}_table_n{axis}"] - 1) * circuit[f"{name}_table_d{axis}"]
+    try:
+        # M2's gate and drain are read against its source, so x2 takes half the gate's
+        # span and that much of the drain's
+        gate = span("a2_z", "u")
+        drain = span("a2_z", "w")
+        x2 = (gate[0] / 2, gate[1] / 2)
+        return {"x1": intersect(span("a1_y", "u"), [limit / (2 * circuit["a2_kc"]) for limit in gate]),
+                "y1": intersect(span("a1_y", "w"), span("m3_z", "u")),
+                "z": intersect(span("m3_z", "w"), (drain[0] + x2[1], drain[1] + x2[0])),
+                "x2": x2}
+    except KeyError as missing:
+        raise MeasurementError(f"no table parameter {missing}") from None
+
+
+def intersect(first, second):
+    return max(first[0], second[0]), min(first[1], second[1])
 
 
 def return_resistance(r_sw_b, balun):
@@ -177,8 +213,6 @@ def return_resistance(r_sw_b, balun):
     half = 2 * math.pi * balun["f_q"] * 2.25 * balun["l_primary"] / balun["q"]
     return 4 * r_sw_b + 4 * half
 
-
-# model runs
 
 def run_values(circuit, f_lo, tones, reads, t_window, reference=None, dt=DT, t_settle=T_SETTLE):
     """Parameters of one run: tones as (offset, p_dbm) at f_lo + offset, reads at offsets."""
@@ -223,9 +257,10 @@ def run_model(values, directory, name, binary=BINARY):
     return printed
 
 
-def within_ranges(printed, name):
-    outside = [f"{peak} {printed[peak]:.3g} V > {limit:g} V" for peak, limit in RANGES.items()
-               if printed[peak] > limit]
+def within_ranges(printed, name, ranges=RANGES):
+    outside = [f"{node} from {printed['low_' + node]:.3g} to {printed['high_' + node]:.3g} V, beyond {low:g} to {high:g} V"
+               for node, (low, high) in ranges.items()
+               if printed["low_" + node] < low or printed["high_" + node] > high]
     if outside:
         raise OutsideRange(f"model run {name} leaves the fitted range: {', '.join(outside)}")
     return printed
@@ -242,14 +277,17 @@ def read_amplitudes(printed, count):
         raise MeasurementError(f"model printed no {missing}") from None
 
 
-def single_tone(circuit, directory, name, f_lo, offset, p_dbm, least=100e-9):
+def single_tone(circuit, directory, name, f_lo, offset, p_dbm, least=100e-9, large_signal=False):
+    """Gain and S11 of one tone; a large-signal run reads the port currents from the tables."""
     values = run_values(circuit, f_lo, [(offset, p_dbm)], [offset], whole_window([offset], least))
-    printed = within_ranges(run_model(values, directory, name), name)
+    values["large_signal"] = 1.0 if large_signal else 0.0
+    ranges = table_ranges(circuit) if large_signal else RANGES
+    printed = within_ranges(run_model(values, directory, name), name, ranges)
     (i_amp, q_amp), = read_amplitudes(printed, 1)
     emf = emf_volts(p_dbm)
     return {"gain_i_db": gain_db(i_amp, emf), "gain_q_db": gain_db(q_amp, emf),
             "gain_db": min(gain_db(i_amp, emf), gain_db(q_amp, emf)), "s11_db": printed["s11_db"],
-            "peak_y1": printed["peak_y1"]}
+            "high_z": printed["high_z"], "low_z": printed["low_z"]}
 
 
 def two_tone(circuit, directory, name, f_lo, tones, p_dbm, gain_at_im3):
@@ -262,11 +300,12 @@ def two_tone(circuit, directory, name, f_lo, tones, p_dbm, gain_at_im3):
 
 def p1db_sweep(circuit, directory, f_lo, f_if):
     levels, gains = [P_SMALL_DBM], []
-    gains.append(single_tone(circuit, directory, "p1db_small", f_lo, f_if, P_SMALL_DBM)["gain_db"])
+    gains.append(single_tone(circuit, directory, "p1db_small", f_lo, f_if, P_SMALL_DBM, large_signal=True)["gain_db"])
     level = P1DB_START_DBM
     while level <= P1DB_STOP_DBM:
         try:
-            gains.append(single_tone(circuit, directory, f"p1db_{level:+.0f}", f_lo, f_if, level)["gain_db"])
+            gains.append(single_tone(circuit, directory, f"p1db_{level:+.0f}", f_lo, f_if, level,
+                                     large_signal=True)["gain_db"])
         except OutsideRange:
             break
         levels.append(level)
@@ -288,7 +327,7 @@ def model_figures(circuit, directory, f_lo, f_if):
     figures["oob_iip3_dbm"] = two_tone(circuit, directory, "oob", f_lo, OOB_TONES, P_OOB_DBM, at_im3)
     figures["ib_iip3_dbm"] = two_tone(circuit, directory, "inband", f_lo, IB_TONES, P_IB_DBM, at_im3)
 
-    # the cubics hold only over the deck's grids, so a sweep that leaves them before the
+    # the tables hold only over the deck's grids, so a sweep that leaves them before the
     # gain has fallen 1 dB gives a lower bound
     levels, gains = p1db_sweep(circuit, directory, f_lo, f_if)
     if gains[0] - min(gains) >= 1.0:

@@ -61,9 +61,18 @@ def records(parameters, corner, out, work):
               HEADER.format(what="S11 against LO, RF 10 MHz above it, switch resistance of 2.44 GHz", corner=corner),
               ["f_lo_hz", "s11_db"], rows)
 
-    rows = [(level, model.single_tone(circuit, work, "p1db", f_lo, 10e6, level)["gain_db"]) for level in P1DB_LEVELS]
-    write_csv(out / f"model_p1db_{corner}.csv", HEADER.format(what="gain against input level at 10 MHz IF",
-                                                              corner=corner), ["p_in_dbm", "gain_db"], rows)
+    # large-signal runs, read from the tables; the sweep ends where a node leaves them
+    rows, reason = [], "the last level of the sweep"
+    for level in P1DB_LEVELS:
+        try:
+            rows.append((level, model.single_tone(circuit, work, "p1db", f_lo, 10e6, level,
+                                                  large_signal=True)["gain_db"]))
+        except model.OutsideRange as error:
+            reason = f"{error}"
+            break
+    write_csv(out / f"model_p1db_{corner}.csv",
+              HEADER.format(what="gain against input level at 10 MHz IF, port currents from the DC tables", corner=corner)
+              + f"# the sweep ends at {rows[-1][0]:g} dBm: {reason}\n", ["p_in_dbm", "gain_db"], rows)
 
     values = model.run_values(circuit, f_lo, [(model.OOB_TONES[0], model.P_OOB_DBM),
                                               (model.OOB_TONES[1], model.P_OOB_DBM)],

@@ -302,3 +302,24 @@ def test_deck_on_the_cells_at_typical(tmp_path):
     for port in ("qa_rf", "qb_rf", "a1_x", "a1_y", "a2_x1", "a2_x2", "a2_z", "m3_y", "m3_z"):
         assert 1e-15 < capacitance(run / f"ac_{port}.dat") < 0.5e-12, port
     assert admittance(run / "ac_kc.dat")[1].real > 0
+
+
+def test_grid_table_orders_a_sweep_by_both_variables():
+    from rxmeas.blocks import grid_table
+    first, second = np.meshgrid([-0.1, 0.0, 0.1], [-0.2, 0.0, 0.2, 0.4], indexing="ij")
+    current = 3 * first + 0.5 * second
+    order = np.random.default_rng(1).permutation(first.size)
+    u, w, grid = grid_table(first.ravel()[order], second.ravel()[order], current.ravel()[order])
+    assert list(u) == pytest.approx([-0.1, 0.0, 0.1])
+    assert list(w) == pytest.approx([-0.2, 0.0, 0.2, 0.4])
+    assert grid[2, 3] == pytest.approx(3 * 0.1 + 0.5 * 0.4)
+    assert grid[0, 3] == pytest.approx(-0.3 + 0.2)
+
+
+def test_grid_table_with_a_missing_point_fails():
+    from rxmeas.blocks import grid_table
+    first, second = np.meshgrid([-0.1, 0.0, 0.1], [-0.2, 0.0, 0.2], indexing="ij")
+    with pytest.raises(MeasurementError):
+        grid_table(first.ravel()[1:], second.ravel()[1:], np.ones(8))
+    with pytest.raises(MeasurementError):
+        grid_table([0.0, 0.1, 0.3], [0.0, 0.0, 0.0], [1.0, 2.0, 3.0])

@@ -418,6 +418,66 @@ Supply ring at an LO stop
    gates reach 2.068 V, but 80 mV of their excess over VDD is there while the
    LO runs, from the final driver stages rather than the supply.
 
+Model
+-----
+
+The figures below come from ``signoff sim signoff/rx.toml model`` (and
+``model_check``) with the drawn core extracted, unless another run is named.
+
+Cubic fits over the full swing missed the small-signal gains
+   The first deck swept M3 over 0.9 V by 0.6 V and M2 over 0.3 V by 0.2 V,
+   and the cubics missed those tables by 5.3% and 4.3% at ss_cold. The
+   least-squares slopes at the quiescent point came out 13% to 29% off the
+   AC gain from X2 to Z. The linear terms are now the slopes at the origin,
+   from a quartic through the five points nearest it on each axis, the
+   other terms are fitted to the rest, and the grids span the swings of the
+   two-tone runs (M3 0.2 V by 0.3 V, M2 0.12 V by 0.08 V). A run whose nodes
+   leave a grid fails instead of extrapolating.
+
+X2 held at ground in the block deck
+   The deck held X2 at 0 V, so M2 carried more current than in the receiver,
+   where X2 sits 16 to 19 mV up (rx bench). Z sat 150 mV low (0.414 V
+   against 0.564 V at tt), with every transconductance of the phase at the
+   wrong current. X2 now returns M2's current through four times quad B's
+   effective switch resistance plus its share of the balun's half winding,
+   which puts it at 17.6 mV and Z at 0.558 V at tt. The model's gain then
+   rose from 26.5 to 27.0 dB at tt against 25.8 dB on transistors, which
+   the next entry explains.
+
+Harmonic shunt of a resistive source
+   With the harmonic shunt 4.3 (R_a + R_sw) of the noise estimate, the model
+   put X1 and X2 1.1 and 0.8 dB above an ngspice run of the same network
+   with ideal switches (balun, C_in, the RF node capacitances, resistive
+   baseband loads). At the LO harmonics the RF node capacitances and the
+   balun's leakage, not 225 ohm, terminate the quads, and the balun couples
+   the two quads there too. The shunt is now summed through the network at
+   each harmonic n = -3, 5, -7 ... up to 101, weighted by 1/n^2, as a matrix
+   over both quads. It reads 345 and 378 ohm at tt, against 1125 ohm
+   before, and the model then lies within 0.05 dB of the ideal switches on
+   both quads, and 0.8 dB in S11 (-18.2 against -19.0 dB).
+
+Gain compression beyond the cubics
+   The cubics hold only over the two-tone swings, so the first P1dB sweep
+   ended at -28 dBm with the gain still flat. The large-signal runs now read
+   the port currents from the DC tables themselves (bilinear), over grids to
+   both rails at Z, with M2 on its gate and drain against its source. The
+   gain then rises by 3 dB near -16 dBm before it falls, and P1dB reads
+   -8.7 dBm at tt. The compression bench at tt with -22 and -18 dBm shows the
+   same rise on transistors, +0.40 and +2.18 dB against the model's +0.58
+   and +3.06 dB (``signoff sim signoff/rx.toml compression --corner tt --at
+   p_comp_dbm=-22,-18``).
+
+Planted fault for a model row
+   The out-of-band IIP3 row has about 12 dB of margin, and no single slip
+   tried in the model's parameters took it below -6 dBm: half or twice any
+   stage's transconductance, C_bb or R_sw moved it by 6 dB at most, and
+   C_bb of a ninth in both quads by 11 dB. A bias slip that starves M3 (MP3
+   with mult=2) collapses Z, and then the cubics cannot be fitted at all.
+   The planted fault therefore aims at S11 at the band edges. Quad B's
+   switches with mult=10 beside nf=10 take R_sw of quad B from 35 to 369 ohm
+   as lo_driver_b stalls, and put 1.1 pF on rfb, so the model's S11 at the
+   band edges rises from -12.5 to -7.1 dB at tt.
+
 Crossings
 ---------
 

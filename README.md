@@ -1,5 +1,7 @@
 # 2.4 GHz mixer-first receive front end with mutual noise cancellation
 
+The datasheet for the chip integrator (pins, operating conditions, principle, results at every corner and curves) is `doc/datasheet.rst`; `make datasheet` regenerates its tables and curves.
+
 This IP is the receive front end of a low-power Bluetooth LE and Wi-Fi radio on SKY130. It is a direct-conversion, mixer-first receiver: two 4-phase, 25% passive NMOS mixers in the symmetrical arrangement sample the two ends of a 1:3 balun, and two amplifier paths behind them are summed so that the noise of each path's input devices cancels at the output. It gives I and Q baseband outputs at the LO offset, with a conversion gain above 20 dB and the blocker tolerance of a passive N-path mixer. The LO is a four-phase 25% clock from outside the IP.
 
 ```
@@ -15,7 +17,7 @@ For each phase k the signal reaches the output by two paths: through A1 and the 
 
 ## Results
 
-The receiver core (rx_core: quad A, lo_driver_a and the four amplifier phases) is drawn, and every figure of a bench that contains it comes from its extracted layout (Magic, capacitance only) with the rest of the receiver as schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE netlists above them), in ngspice. The LO timing rows come from a bench of the LO path alone, in which the drawn core's gate and RF wiring (50 and 85 fF) stand as loads. The core gain row comes from the extracted core alone with schematic neighbours. None comes from the model, which does not exist yet. The noise figure is an estimate from `.noise` with the switches held in one phase, mapped through gamma = 2/pi^2 and the harmonic shunt resistance.
+The receiver core (rx_core: quad A, lo_driver_a and the four amplifier phases) is drawn, and every figure of a bench that contains it comes from its extracted layout (Magic, capacitance only) with the rest of the receiver as schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE netlists above them), in ngspice. The LO timing rows come from a bench of the LO path alone, in which the drawn core's gate and RF wiring (50 and 85 fF) stand as loads. The core gain row comes from the extracted core alone with schematic neighbours. The rows that the specification holds on the model (S11 at the band edges at every corner, out-of-band and in-band IIP3) come from the real-number SystemVerilog model in `model/`, run in Verilator, with its parameters from block simulations at the same corner (the switch resistance from the front end with the extracted core, the port currents and capacitances of one baseband phase from its leaf cells, the extracted wiring of the core from its netlist). The model_check bench compares its conversion gain with one rx transient at every corner. The noise figure is an estimate from `.noise` with the switches held in one phase, mapped through gamma = 2/pi^2 and the harmonic shunt resistance.
 
 The figures come from `signoff run signoff/rx.toml` and `signoff run signoff/core.toml`, run whole by `.ci/run` on a clean clone of this revision. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and the project corner ff_hot (1.98 V, 85 C, resistors and capacitors high), with LO at 2.44 GHz and the RF tone 10 MHz above it unless stated. The chip's ground is fed through the package (0.5 nH and 0.2 ohm) as both supplies are, and the outputs are loaded on it.
 
@@ -30,8 +32,11 @@ The figures come from `signoff run signoff/rx.toml` and `signoff run signoff/cor
 | Power with the LO buffers (mW) | at most 30, tt | 28.57 | | | | |
 | A1 phase margin, phase held off (deg) | at least 45 | 94.0 | 93.0 | 93.4 | 94.8 | 95.6 |
 | Bias settling after a 10 us supply ramp (us) | at most 10 | 0.72 | 1.57 | 1.98 | 0.28 | 0.68 |
+| S11 with LO at 2.40 and 2.48 GHz, worse of the two, model (dB) | at most -8 | -12.5 | -17.8 | -20.2 | -9.8 | -12.2 |
+| Out-of-band IIP3, model (dBm) | at least -6 | 5.9 | 5.5 | 9.5 | 6.2 | 9.1 |
+| Model conversion gain against the transistors, size of the difference (dB) | at most 1 | 0.43 | 0.07 | 0.32 | 0.48 | 0.75 |
 
-The stretch row for the NF estimate at typical (at most 7 dB) reads 5.80 dB. The project's own rows follow, each held at every corner unless stated.
+The stretch row for the NF estimate at typical (at most 7 dB) reads 5.80 dB, and the stretch row for in-band IIP3 on the model (at least -18 dBm, tones at LO +3 and +5 MHz) reads -7.2 dBm at tt and -13.1 dBm at ss_cold, the worst corner. The model's P1dB is -8.7 dBm at tt, beyond a gain rise of 3 dB near -16 dBm (see the datasheet). At tt the out-of-band two-tone test on transistors (`make record-two-tone`, 1 us read window, extracted core) gives +5.2 dBm against the model's +5.9 dBm. The project's own rows follow, each held at every corner unless stated.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -76,7 +81,11 @@ Run the tests (pytest on the measurement code, then the drawn core's build and `
 
     make test
 
-Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib is needed, and Magic for the drawn core; `.ci/run` installs the Python packages.
+Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib is needed, Magic for the drawn core and Verilator for the model (`make model` builds it into `build/model/`); `.ci/run` installs the Python packages.
+
+Records too long for CI are make targets whose results land in `doc/records/`, failures too: `make record-model` (the model at tt: gain against IF, S11 across the band, the P1dB sweep, the two-tone spectrum), `make record-two-tone` (the out-of-band two-tone test on transistors at tt, about 1 us after settling) and `make record-nf-if` (the NF estimate from 100 kHz to 20 MHz on transistors at tt). `make datasheet` redraws the datasheet's tables and curves from the last sign-off run and the records.
+
+The IP holds no logic, because the four-phase LO is a bench clock, so it has no logic testbench, reset test or OpenROAD flow.
 
 ## Ports
 

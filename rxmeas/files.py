@@ -102,3 +102,12 @@ def run_directory():
     if not path.is_dir():
         raise MeasurementError(f"SIGNOFF_DIR={text} is not a directory")
     return path
+
+
+def print_figures(figures):
+    """Print figures as 'name = value' lines, after checking that every one is finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {float(value)!r}")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from rxmeas import MeasurementError
-from rxmeas.files import environment, read_text, read_wrdata, run_directory
+from rxmeas.files import environment, print_figures, read_text, read_wrdata, run_directory
 from rxmeas.lo import effective_resistance
 from rxmeas.netlist import capacitance_on, spice_number, subckt_statements
 from rxmeas.spice import ROOT, environment_path, run_deck
@@ -366,12 +366,10 @@ def main(argv=None):
     parser.add_argument("bench", choices=["model", "model_check"])
     arguments = parser.parse_args(argv)
     try:
-        figures = bench(arguments) if arguments.bench == "model" else check(arguments)
+        print_figures(bench(arguments) if arguments.bench == "model" else check(arguments))
     except MeasurementError as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

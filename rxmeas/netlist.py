@@ -4,17 +4,21 @@ from rxmeas import MeasurementError
 from rxmeas.files import read_text
 
 
-def read_subckt(path, name):
-    """Instances of one subcircuit of a SPICE netlist as (instance, nets, model) tuples."""
-    path, text = read_text(path)
-
-    # join continuation lines
+def joined_lines(text):
+    """Lines of a SPICE netlist with continuation lines joined to the line they continue."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def read_subckt(path, name):
+    """Instances of one subcircuit of a SPICE netlist as (instance, nets, model) tuples."""
+    path, text = read_text(path)
+    lines = joined_lines(text)
 
     devices, inside = [], False
     for line in lines:
@@ -68,13 +72,7 @@ def spice_number(text):
 def subckt_statements(path, name):
     """Statements of one subcircuit as lists of fields, continuation lines joined."""
     path, text = read_text(path)
-
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
 
     statements, inside, found = [], False, False
     for line in lines:

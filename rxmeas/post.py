@@ -1,9 +1,8 @@
 import argparse
-import math
 import sys
 
 from rxmeas import MeasurementError
-from rxmeas.files import environment, read_scalars, read_wrdata, run_directory
+from rxmeas.files import environment, print_figures, read_scalars, read_wrdata, run_directory
 from rxmeas.lo import effective_resistance, held_resistance, lo_timing_figures, quad_timing_figures
 from rxmeas.noise import device_densities, dsb_nf_db, held_noise, held_switch_noise
 from rxmeas.netlist import read_subckt, transistors
@@ -209,15 +208,10 @@ def parse(argv):
 def main(argv=None):
     arguments = parse(argv)
     try:
-        figures = BENCHES[arguments.bench](arguments)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is not finite")
+        print_figures(BENCHES[arguments.bench](arguments))
     except MeasurementError as error:
         print(f"rxmeas.post {arguments.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
     return 0
 
 

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from rxmeas import MeasurementError
-from rxmeas.files import read_scalars, read_wrdata, run_directory
+from rxmeas.files import print_figures, read_scalars, read_wrdata, run_directory
 from rxmeas.transient import window
 
 RESOLUTION = 1e6
@@ -182,12 +182,10 @@ def two_tone_bench():
 
 def main():
     try:
-        figures = two_tone_bench()
+        print_figures(two_tone_bench())
     except MeasurementError as error:
         print(f"rxmeas.spectrum: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
     return 0
 
 

@@ -1,5 +1,3 @@
-// one baseband phase: A1 from X1 to Y1, M2 from X1 (AC-coupled gate) and X2 to Z, M3 from
-// Y1 to Z; every voltage is the deviation of its node from the quiescent point
 package baseband_pkg;
 
   // port currents of a cell as cubics in two deviations, coefficients in the order
@@ -39,6 +37,7 @@ package baseband_pkg;
     real c_x2;
   } phase_params_t;
 
+  // deviations from the quiescent point
   typedef struct {
     real x1;
     real y1;

@@ -1,5 +1,3 @@
-// runs the receiver model for the tones and read frequencies of a parameter file
-// (+params=FILE, lines "name = value") and prints "name = value" lines
 module model_tb;
   import complex_pkg::*;
   import rf_network_pkg::*;
@@ -47,6 +45,7 @@ module model_tb;
     return t;
   endfunction
 
+  // +params=FILE, one "name = value" a line
   task automatic read_parameters();
     string path, name;
     real number;

@@ -1,9 +1,7 @@
-// RF side of the receiver as phasors around the LO: the 50 ohm port, the lumped 1:3
-// balun, C_in and the RF node capacitances up to the mixer nodes m_a and m_b, where each
-// quad's switch resistance and harmonic shunt end
 package rf_network_pkg;
   import complex_pkg::*;
 
+  // port, balun, C_in and RF node capacitances, as phasors around the LO
   typedef struct {
     real r_port;
     real l_primary;

@@ -1,6 +1,3 @@
-// the receiver around the LO: the RF network as its Norton equivalent at the mixer nodes,
-// each quad as the ideal four-phase 25% transformer between that node's complex envelope
-// and its four baseband nodes, and four baseband phases
 package rx_model_pkg;
   import complex_pkg::*;
   import rf_network_pkg::*;
@@ -9,8 +6,9 @@ package rx_model_pkg;
   localparam int PHASES = 4;
   localparam int MAX_TONES = 8;
 
-  // the fundamental of a 25% window: v_m = K_V sum x_k e^(-j theta_k),
-  // i_k = K_I Re(i_m e^(j theta_k)), so Z_in = (2 / pi^2) Z_bb
+  // Each quad is the ideal four-phase 25% transformer between the complex envelope at
+  // its mixer node and its four baseband nodes: v_m = K_V sum x_k e^(-j theta_k) and
+  // i_k = K_I Re(i_m e^(j theta_k)), so Z_in = (2 / pi^2) Z_bb.
   localparam real K_V = 1.41421356237309505 / PI;
   localparam real K_I = 1.41421356237309505 / (2.0 * PI);
 

@@ -478,6 +478,20 @@ Planted fault for a model row
    as lo_driver_b stalls, and put 1.1 pF on rfb, so the model's S11 at the
    band edges rises from -12.5 to -7.1 dB at tt.
 
+Faulted phase could not be fitted at the slow corners
+   In the first clean-clone run with the fault, signoff did not count it as
+   caught: at ss_hot and ss_cold quad B never turned on (R_sw of 32 kohm
+   and 4 Mohm), X2 rose to 0.26 V, M2 carried 16 nA in weak inversion, and
+   no cubic fitted M2's 10 mV grid, so the bench gave no figure there. Each
+   cubic is now fitted over the largest share of its grid (all of it, then
+   0.75, 0.5, 0.35 and 0.25) that it holds within 2%, that span becomes the
+   range its runs are checked against, and M2's grid has 5 mV steps. A
+   figure whose run leaves its range is left out and reported. With the
+   fault, S11 at the band edges then reads -7.1, -5.4, -5.8, -7.7 and
+   -7.4 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot (``signoff sim
+   signoff/rx.toml model`` on a copy with the patch applied), and without
+   it the figures are those of the full grids.
+
 Crossings
 ---------
 

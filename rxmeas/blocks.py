@@ -120,12 +120,26 @@ def fit_cubic(first, second, current, limit=FIT_LIMIT):
     return {term: fitted[term] for term in TERMS}, residual
 
 
+# shares of a grid, about its origin, that a cubic is tried on, the whole grid first
+SHARES = (1.0, 0.75, 0.5, 0.35, 0.25)
+
+
 def fit_table(path, first, second, current, limit=FIT_LIMIT):
+    """The cubic of the largest share of the grid that it fits within limit, its residual and
+    the spans of both variables that it holds over."""
     columns = read_wrdata(path, (first, second, current))
-    try:
-        return fit_cubic(columns[first], columns[second], columns[current], limit)
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: {current} on ({first}, {second}): {error}") from None
+    u, w, i = (np.asarray(columns[name], dtype=float) for name in (first, second, current))
+    failure = None
+    for share in SHARES:
+        span_u, span_w = share * np.max(np.abs(u)), share * np.max(np.abs(w))
+        inside = (np.abs(u) <= span_u * (1 + 1e-6)) & (np.abs(w) <= span_w * (1 + 1e-6))
+        try:
+            coefficients, residual = fit_cubic(u[inside], w[inside], i[inside], limit)
+        except MeasurementError as error:
+            failure = failure or error
+            continue
+        return coefficients, residual, (float(span_u), float(span_w))
+    raise MeasurementError(f"{path}: {current} on ({first}, {second}): {failure}")
 
 
 def slope_at_zero(path, variable, current, limit=FIT_LIMIT):
@@ -212,9 +226,10 @@ def phase_parameters(directory):
     parameters = read_scalars(directory / "quiescent.txt", QUIESCENT)
 
     for name, (table, first, second, current) in CUBICS.items():
-        coefficients, residual = fit_table(directory / table, first, second, current)
+        coefficients, residual, spans = fit_table(directory / table, first, second, current)
         parameters.update({f"{name}_{term}": value for term, value in coefficients.items()})
         parameters[f"{name}_residual"] = residual
+        parameters[f"{name}_span_u"], parameters[f"{name}_span_w"] = spans
     parameters["a2_z_z"], parameters["a2_z_z_residual"] = slope_at_zero(directory / "a2_z.dat", "z", "i_z")
 
     # the AC transconductance of M2's coupled gate over the DC one

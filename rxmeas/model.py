@@ -37,8 +37,6 @@ P1DB_START_DBM = -40.0
 P1DB_STEP_DB = 1.0
 P1DB_STOP_DBM = 0.0
 
-# deviations that the block deck's DC grids span, so that the cubics hold
-RANGES = {"x1": (-0.06, 0.06), "y1": (-0.1, 0.1), "z": (-0.15, 0.15), "x2": (-0.04, 0.04)}
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
@@ -145,6 +143,8 @@ def assemble(switches, phase, wiring, balun, drawn):
     for cubic in CUBICS:
         for order in ORDER:
             values[f"{cubic}_{order}"] = phase[f"{cubic}_{order}"]
+        values[f"{cubic}_span_u"] = phase[f"{cubic}_span_u"]
+        values[f"{cubic}_span_w"] = phase[f"{cubic}_span_w"]
     values["a2_z_z"] = phase["a2_z_z"]
     values["a2_kc"] = phase["a2_kc"]
     values["c_x1"] = phase["c_qa_x"] + phase["c_a1_x"] + phase["c_a2_x1"]
@@ -182,6 +182,17 @@ def table_values(tables):
                        f"{name}_table_dw": second[1] - second[0], f"{name}_table_nw": len(second)})
         values.update({f"{name}_table_{n}": value for n, value in enumerate(grid.ravel())})
     return values
+
+
+def cubic_ranges(circuit):
+    """The deviations over which the cubics were fitted, as limits of the nodes in a run."""
+    try:
+        x1 = min(circuit["a1_x_span_u"], circuit["a1_y_span_u"], circuit["a2_z_span_u"] / circuit["a2_kc"])
+        y1 = min(circuit["a1_x_span_w"], circuit["a1_y_span_w"], circuit["m3_z_span_u"])
+        z, x2 = circuit["m3_z_span_w"], circuit["a2_z_span_w"]
+    except KeyError as missing:
+        raise MeasurementError(f"no span parameter {missing}") from None
+    return {"x1": (-x1, x1), "y1": (-y1, y1), "z": (-z, z), "x2": (-x2, x2)}
 
 
 def table_ranges(circuit):
@@ -257,7 +268,7 @@ def run_model(values, directory, name, binary=BINARY):
     return printed
 
 
-def within_ranges(printed, name, ranges=RANGES):
+def within_ranges(printed, name, ranges):
     outside = [f"{node} from {printed['low_' + node]:.3g} to {printed['high_' + node]:.3g} V, beyond {low:g} to {high:g} V"
                for node, (low, high) in ranges.items()
                if printed["low_" + node] < low or printed["high_" + node] > high]
@@ -281,7 +292,7 @@ def single_tone(circuit, directory, name, f_lo, offset, p_dbm, least=100e-9, lar
     """Gain and S11 of one tone; a large-signal run reads the port currents from the tables."""
     values = run_values(circuit, f_lo, [(offset, p_dbm)], [offset], whole_window([offset], least))
     values["large_signal"] = 1.0 if large_signal else 0.0
-    ranges = table_ranges(circuit) if large_signal else RANGES
+    ranges = table_ranges(circuit) if large_signal else cubic_ranges(circuit)
     printed = within_ranges(run_model(values, directory, name), name, ranges)
     (i_amp, q_amp), = read_amplitudes(printed, 1)
     emf = emf_volts(p_dbm)
@@ -294,7 +305,8 @@ def two_tone(circuit, directory, name, f_lo, tones, p_dbm, gain_at_im3):
     """IIP3 of the weaker of I and Q, from two equal tones whose IM3 falls at F_IM3."""
     window = whole_window([F_IM3, *tones], 1e-6)
     values = run_values(circuit, f_lo, [(tones[0], p_dbm), (tones[1], p_dbm)], [F_IM3], window, reference=F_IM3)
-    (im3_i, im3_q), = read_amplitudes(within_ranges(run_model(values, directory, name), name), 1)
+    (im3_i, im3_q), = read_amplitudes(within_ranges(run_model(values, directory, name), name,
+                                                     cubic_ranges(circuit)), 1)
     return min(iip3_dbm(p_dbm, im3_i, gain_at_im3["gain_i_db"]), iip3_dbm(p_dbm, im3_q, gain_at_im3["gain_q_db"]))
 
 
@@ -316,24 +328,45 @@ def p1db_sweep(circuit, directory, f_lo, f_if):
 
 
 def model_figures(circuit, directory, f_lo, f_if):
-    figures = {}
-    wanted = single_tone(circuit, directory, "gain", f_lo, f_if, P_SMALL_DBM)
-    figures["cg_db"] = wanted["gain_db"]
-    figures["s11_db"] = wanted["s11_db"]
-    figures["s11_edge_db"] = max(single_tone(circuit, directory, f"edge_{edge / 1e6:.0f}", edge, f_if,
-                                             P_SMALL_DBM)["s11_db"] for edge in EDGES)
+    """The model's figures; one whose run leaves the fitted ranges is left out and reported."""
+    figures, missing = {}, []
 
-    at_im3 = single_tone(circuit, directory, "gain_im3", f_lo, F_IM3, P_SMALL_DBM, least=1e-6)
-    figures["oob_iip3_dbm"] = two_tone(circuit, directory, "oob", f_lo, OOB_TONES, P_OOB_DBM, at_im3)
-    figures["ib_iip3_dbm"] = two_tone(circuit, directory, "inband", f_lo, IB_TONES, P_IB_DBM, at_im3)
+    def read(names, measure):
+        try:
+            figures.update(zip(names, measure()))
+        except OutsideRange as error:
+            missing.append(f"{', '.join(names)}: {error}")
 
-    # the tables hold only over the deck's grids, so a sweep that leaves them before the
-    # gain has fallen 1 dB gives a lower bound
-    levels, gains = p1db_sweep(circuit, directory, f_lo, f_if)
-    if gains[0] - min(gains) >= 1.0:
-        figures["p1db_dbm"] = p1db_dbm(levels, gains)
-    else:
-        figures["p1db_above_dbm"] = levels[-1]
+    def wanted():
+        result = single_tone(circuit, directory, "gain", f_lo, f_if, P_SMALL_DBM)
+        return result["gain_db"], result["s11_db"]
+
+    def edges():
+        return [max(single_tone(circuit, directory, f"edge_{edge / 1e6:.0f}", edge, f_if, P_SMALL_DBM)["s11_db"]
+                    for edge in EDGES)]
+
+    def intermodulation():
+        at_im3 = single_tone(circuit, directory, "gain_im3", f_lo, F_IM3, P_SMALL_DBM, least=1e-6)
+        return (two_tone(circuit, directory, "oob", f_lo, OOB_TONES, P_OOB_DBM, at_im3),
+                two_tone(circuit, directory, "inband", f_lo, IB_TONES, P_IB_DBM, at_im3))
+
+    def compression_point():
+        # the tables hold only over the deck's grids, so a sweep that leaves them before the
+        # gain has fallen 1 dB gives a lower bound
+        levels, gains = p1db_sweep(circuit, directory, f_lo, f_if)
+        if gains[0] - min(gains) >= 1.0:
+            return [p1db_dbm(levels, gains)]
+        missing.append(f"p1db_dbm: the sweep left the tables at {levels[-1]:g} dBm before the gain fell 1 dB")
+        return []
+
+    read(["cg_db", "s11_db"], wanted)
+    read(["s11_edge_db"], edges)
+    read(["oob_iip3_dbm", "ib_iip3_dbm"], intermodulation)
+    read(["p1db_dbm"], compression_point)
+    for reason in missing:
+        print(f"model: not printed: {reason}", file=sys.stderr)
+    if not figures:
+        raise MeasurementError("no figure of the model could be read")
     return figures
 
 

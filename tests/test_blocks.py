@@ -48,12 +48,12 @@ def test_fit_recovers_known_coefficients():
 def test_fit_reads_its_table_by_column_name(tmp_path):
     u, w = grid()
     write_wrdata(tmp_path / "a1.dat", {"v-sweep": u, "x": u, "y": w, "i_y": cubic(u, w), "i_x": 0 * u + 1})
-    coefficients, _ = fit_table(tmp_path / "a1.dat", "x", "y", "i_y")
+    coefficients, _, _ = fit_table(tmp_path / "a1.dat", "x", "y", "i_y")
     assert coefficients["30"] == pytest.approx(KNOWN["30"], rel=1e-6)
     assert coefficients["03"] == pytest.approx(KNOWN["03"], rel=1e-6)
 
     # the same table read with its variables swapped gives other coefficients
-    swapped, _ = fit_table(tmp_path / "a1.dat", "y", "x", "i_y")
+    swapped, _, _ = fit_table(tmp_path / "a1.dat", "y", "x", "i_y")
     assert swapped["30"] == pytest.approx(KNOWN["03"], rel=1e-6)
     assert swapped["12"] == pytest.approx(KNOWN["21"], rel=1e-6)
 
@@ -279,7 +279,7 @@ def test_deck_on_the_cells_at_typical(tmp_path):
     assert 0.2 < levels["z_q"] < 1.0
 
     # a1_amp's x port sees Rf alone at DC, which the AC table confirms
-    a1_x, residual = fit_table(run / "a1.dat", "x", "y", "i_x")
+    a1_x, residual, _ = fit_table(run / "a1.dat", "x", "y", "i_x")
     assert a1_x["10"] > 0
     assert a1_x["01"] == pytest.approx(-a1_x["10"], rel=1e-3)
     assert a1_x["10"] == pytest.approx(admittance(run / "ac_a1_x.dat")[1].real, rel=0.01)
@@ -323,3 +323,16 @@ def test_grid_table_with_a_missing_point_fails():
         grid_table(first.ravel()[1:], second.ravel()[1:], np.ones(8))
     with pytest.raises(MeasurementError):
         grid_table([0.0, 0.1, 0.3], [0.0, 0.0, 0.0], [1.0, 2.0, 3.0])
+
+
+def test_fit_falls_back_to_the_largest_share_that_holds(tmp_path):
+    first, second = np.meshgrid(np.linspace(-0.1, 0.1, 21), np.linspace(-0.2, 0.2, 21), indexing="ij")
+    # a cubic with an exponential edge beyond half the first variable's span
+    current = 1e-3 * first + 2e-4 * second + 1e-3 * np.where(first > 0.05, np.expm1((first - 0.05) / 0.01), 0)
+    write_wrdata(tmp_path / "edge.dat", {"x": first.ravel(), "y": second.ravel(), "i": current.ravel()})
+    coefficients, residual, spans = fit_table(tmp_path / "edge.dat", "x", "y", "i")
+    assert spans[0] == pytest.approx(0.05)
+    assert spans[1] == pytest.approx(0.1)
+    assert coefficients["10"] == pytest.approx(1e-3, rel=1e-3)
+    assert residual <= 0.02
+

@@ -36,6 +36,7 @@ def ideal_receiver(c_x1=1e-13, cube=0.0):
     for name, coefficients in parts.items():
         for order, value in coefficients.items():
             values[f"{name}_{order}"] = value
+        values[f"{name}_span_u"] = values[f"{name}_span_w"] = 1.0
     return values
 
 

@@ -87,7 +87,7 @@ let i_z = -i(v_m3_z)
 wrdata m3.dat y z i_z
 
 * a2_stage current into z on (gate, x2), the gate set through vb2
-dc v_a2_vb2 -0.06 0.06 10m v_a2_x2 -0.04 0.04 10m
+dc v_a2_vb2 -0.06 0.06 5m v_a2_x2 -0.04 0.04 5m
 let g = v(a2_vb2) - v(vb2_h)
 let s = v(a2_x2) - v(x2_h)
 let i_z = -i(v_a2_z)

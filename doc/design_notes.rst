@@ -361,7 +361,10 @@ CPU time with the drawn core
    0.08 dB at ff_cold, and the DC drift across the read window reads 0.97 mV
    at ss_cold (signoff sim, rx bench, extracted core, both settings). The
    whole check then took 23.5 minutes on 8 cores and 158 CPU minutes, still
-   above the plan's 120, so the CPU budget stands in the pending list.
+   above the plan's 120, so the CPU budget stands in the pending list. With
+   the model and model_check benches, whose rx transient runs at every
+   corner, it took 30.5 minutes on 8 cores and 188 CPU minutes (clean
+   clone).
 
 Transient started with quad B open
    The rx and compression transients started from an operating point with

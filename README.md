@@ -33,7 +33,7 @@ The figures come from `signoff run signoff/rx.toml` and `signoff run signoff/cor
 | A1 phase margin, phase held off (deg) | at least 45 | 94.0 | 93.0 | 93.4 | 94.8 | 95.6 |
 | Bias settling after a 10 us supply ramp (us) | at most 10 | 0.72 | 1.57 | 1.98 | 0.28 | 0.68 |
 | S11 with LO at 2.40 and 2.48 GHz, worse of the two, model (dB) | at most -8 | -12.5 | -17.8 | -20.2 | -9.8 | -12.2 |
-| Out-of-band IIP3, model (dBm) | at least -6 | 5.9 | 5.5 | 9.5 | 6.2 | 9.1 |
+| Out-of-band IIP3, model (dBm) | at least -6 | 5.9 | 5.6 | 9.5 | 6.2 | 9.1 |
 | Model conversion gain against the transistors, size of the difference (dB) | at most 1 | 0.43 | 0.07 | 0.32 | 0.48 | 0.75 |
 
 The stretch row for the NF estimate at typical (at most 7 dB) reads 5.80 dB, and the stretch row for in-band IIP3 on the model (at least -18 dBm, tones at LO +3 and +5 MHz) reads -7.2 dBm at tt and -13.1 dBm at ss_cold, the worst corner. The model's P1dB is -8.7 dBm at tt, beyond a gain rise of 3 dB near -16 dBm (see the datasheet). At tt the out-of-band two-tone test on transistors (`make record-two-tone`, 1 us read window, extracted core) gives +5.2 dBm against the model's +5.9 dBm. The project's own rows follow, each held at every corner unless stated.
@@ -67,7 +67,7 @@ The core gain row runs at the three corners of the core's own configuration, whe
 
 The rx bench reads quad A's window on the drawn core 1 to 3 ps longer than the LO timing bench, whose loads are estimates. The 1.98 V corner is itself above the 1.95 V rating of the 1.8 V devices, and at ff_cold the supplies ring to 2.03 V after an LO stop. At the crossing ff, 85 C, 1.62 V, run once outside CI, quad B's window is 101.9 ps with a 0.55 ps gap. Both are open items.
 
-Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 21 minutes on 8 cores and 138 CPU minutes on this machine (an earlier run of the same benches under more load, 23.5 and 158).
+Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 30.5 minutes on 8 cores and 188 CPU minutes on this machine, of which the model and model_check benches (one rx transient at each corner) take about 45, an estimate from the time of single runs.
 
 ## Use
 

@@ -5,7 +5,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rx test pytest signoff layout layout-png model clean
+.PHONY: all netlists rx test pytest signoff layout layout-png model clean datasheet \
+        record-model record-two-tone record-nf-if
 
 all: netlists
 
@@ -66,8 +67,6 @@ signoff: netlists layout model
 clean:
 	rm -rf build
 
-.PHONY: datasheet
-
 # results tables from the last signoff run of each configuration, curves from doc/records
 datasheet:
 	$(PYTHON) doc/results.py
@@ -83,8 +82,6 @@ record-model: netlists layout model
 RECORDS := build/records
 TWO_TONE_DBM := -20,-26
 NF_IF_HZ := 1e5,1.8e5,3.2e5,5.6e5,1e6,1.8e6,3.2e6,5.6e6,1e7,2e7
-
-.PHONY: record-two-tone record-nf-if
 
 record-two-tone: netlists layout
 	@mkdir -p $(RECORDS) doc/records

@@ -7,14 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from rxmeas import MeasurementError
+from rxmeas import MeasurementError, post
+from rxmeas.blocks import TERMS, phase_parameters, phase_tables, rf_wiring, run_phase
 from rxmeas.files import environment, print_figures, read_text, read_wrdata, run_directory
 from rxmeas.lo import effective_resistance
 from rxmeas.netlist import capacitance_on, spice_number, subckt_statements
 from rxmeas.spice import ROOT, environment_path, run_deck
+from rxmeas.transient import available_power_dbm
 
 BINARY = ROOT / "build" / "model" / "Vmodel_tb"
-ORDER = ("00", "10", "01", "20", "11", "02", "30", "21", "12", "03")
 CUBICS = ("a1_x", "a1_y", "m3_z", "a2_z")
 
 R_PORT = 50.0
@@ -46,12 +47,6 @@ def emf_volts(p_dbm, r_port=R_PORT):
     return math.sqrt(8 * r_port * 1e-3 * 10 ** (p_dbm / 10))
 
 
-def available_dbm(emf, r_port=R_PORT):
-    if emf <= 0:
-        raise MeasurementError(f"no power in an EMF of {emf:g} V")
-    return 10 * math.log10(emf ** 2 / (8 * r_port) / 1e-3)
-
-
 def gain_db(amplitude, emf):
     """Output amplitude against the incident wave at the port, half the EMF."""
     if amplitude <= 0 or emf <= 0:
@@ -61,8 +56,10 @@ def gain_db(amplitude, emf):
 
 def iip3_dbm(p_in_dbm, im3_amplitude, gain_at_im3_db):
     """Input IP3 from the IM3 product referred to the input through the gain at its frequency."""
+    if not im3_amplitude > 0:
+        raise MeasurementError(f"no IM3 product to read ({im3_amplitude:g} V)")
     im3_emf = 2 * im3_amplitude / 10 ** (gain_at_im3_db / 20)
-    return p_in_dbm + (p_in_dbm - available_dbm(im3_emf)) / 2
+    return p_in_dbm + (p_in_dbm - available_power_dbm(im3_emf, R_PORT)) / 2
 
 
 def p1db_dbm(levels, gains):
@@ -141,7 +138,7 @@ def assemble(switches, phase, wiring, balun, drawn):
     values["c_rf_b"] = phase["c_qb_rf"] + wiring["c_rfb_wire"]
 
     for cubic in CUBICS:
-        for order in ORDER:
+        for order in TERMS:
             values[f"{cubic}_{order}"] = phase[f"{cubic}_{order}"]
         values[f"{cubic}_span_u"] = phase[f"{cubic}_span_u"]
         values[f"{cubic}_span_w"] = phase[f"{cubic}_span_w"]
@@ -161,8 +158,6 @@ def assemble(switches, phase, wiring, balun, drawn):
 
 def block_parameters(directory, f_lo):
     """Simulate the blocks at this corner and assemble the model's parameters."""
-    from rxmeas.blocks import phase_parameters, phase_tables, rf_wiring, run_phase
-
     run_deck(ROOT / "benches" / "nf.sp", directory, "lo")
     switches = switch_resistances(directory, f_lo)
     balun = read_balun()
@@ -382,8 +377,6 @@ def bench(arguments):
 
 def check(arguments):
     """The model's conversion gain against one rx transient at the same corner."""
-    from rxmeas import post
-
     directory = run_directory()
     f_lo = environment("SIGNOFF_F_LO")
     f_if = environment("SIGNOFF_F_IF")

@@ -17,33 +17,21 @@ def joined_lines(text):
 
 def read_subckt(path, name):
     """Instances of one subcircuit of a SPICE netlist as (instance, nets, model) tuples."""
-    path, text = read_text(path)
-    lines = joined_lines(text)
-
-    devices, inside = [], False
-    for line in lines:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
-            if inside or devices:
-                raise MeasurementError(f"{path}: subcircuit {name} is defined twice")
-            inside = True
-        elif keyword == ".ends" and inside:
-            inside = False
-            if not devices:
-                raise MeasurementError(f"{path}: subcircuit {name} holds no instances")
-        elif inside and keyword[0] in "xm":
-            positional = [field for field in fields[1:] if "=" not in field]
-            if len(positional) < 2:
-                raise MeasurementError(f"{path}: instance {fields[0]} has no nets")
-            devices.append((fields[0], tuple(positional[:-1]), positional[-1]))
-    if inside:
-        raise MeasurementError(f"{path}: subcircuit {name} has no .ends")
+    devices = []
+    for fields in subckt_statements(path, name):
+        if fields[0][0].lower() in "xm":
+            nets, model = _nets_and_model(path, fields)
+            devices.append((fields[0], nets, model))
     if not devices:
-        raise MeasurementError(f"{path}: no subcircuit {name}")
+        raise MeasurementError(f"{path}: subcircuit {name} holds no instances")
     return devices
+
+
+def _nets_and_model(path, fields):
+    positional = [field for field in fields[1:] if "=" not in field]
+    if len(positional) < 2:
+        raise MeasurementError(f"{path}: instance {fields[0]} has no nets")
+    return tuple(positional[:-1]), positional[-1]
 
 
 def transistors(devices, model, gate, channel):
@@ -105,11 +93,8 @@ def instance(path, subckt, name):
     fields = matches[0]
     if any(field == "=" or field.startswith("=") or field.endswith("=") for field in fields):
         raise MeasurementError(f"{path}: parameters of {name} are spaced around '=': {' '.join(fields)}")
-    positional = [field for field in fields[1:] if "=" not in field]
-    if len(positional) < 2:
-        raise MeasurementError(f"{path}: instance {name} has no nets")
-    parameters = [field for field in fields[1:] if "=" in field]
-    return tuple(positional[:-1]), positional[-1], tuple(parameters)
+    nets, model = _nets_and_model(path, fields)
+    return nets, model, tuple(field for field in fields[1:] if "=" in field)
 
 
 def capacitance_on(path, subckt, net):

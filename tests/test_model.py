@@ -5,6 +5,8 @@ import pytest
 
 from rxmeas import MeasurementError
 from rxmeas import model
+from rxmeas.blocks import TERMS
+from rxmeas.transient import available_power_dbm
 from tests.conftest import ROOT
 
 GAMMA = 2 / math.pi ** 2
@@ -22,7 +24,7 @@ def binary():
 
 
 def cubic(**terms):
-    return {order: terms.get(f"c{order}", 0.0) for order in model.ORDER}
+    return {order: terms.get(f"c{order}", 0.0) for order in TERMS}
 
 
 def ideal_receiver(c_x1=1e-13, cube=0.0):
@@ -79,7 +81,7 @@ def test_cubic_of_known_iip3(binary, tmp_path):
     measured = model.two_tone(circuit, tmp_path, "two", 2.44e9, model.IB_TONES, -40, at_im3)
 
     x_per_emf = ideal_gain(1e6, 1e-13) / 2
-    expected = model.available_dbm(math.sqrt(4 / (3 * abs(cube))) / x_per_emf)
+    expected = available_power_dbm(math.sqrt(4 / (3 * abs(cube))) / x_per_emf)
     assert measured == pytest.approx(expected, abs=0.1)
 
 
@@ -110,6 +112,11 @@ def test_garbled_parameter_file_fails(binary, tmp_path):
     parameters.write_text("r_port = 50\nthis is not a parameter\n")
     result = subprocess.run([str(binary), f"+params={parameters}"], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_iip3_without_a_product_fails():
+    with pytest.raises(MeasurementError):
+        model.iip3_dbm(-40, 0.0, 20)
 
 
 def test_iip3_from_levels():

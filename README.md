@@ -67,7 +67,7 @@ The core gain row runs at the three corners of the core's own configuration, whe
 
 The rx bench reads quad A's window on the drawn core 1 to 3 ps longer than the LO timing bench, whose loads are estimates. The 1.98 V corner is itself above the 1.95 V rating of the 1.8 V devices, and at ff_cold the supplies ring to 2.03 V after an LO stop. At the crossing ff, 85 C, 1.62 V, run once outside CI, quad B's window is 101.9 ps with a 0.55 ps gap. Both are open items.
 
-Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 33.3 minutes on 8 cores and 212 CPU minutes on this machine in the last clean-clone run (30.5 and 188 in the run before it, on the same code), of which the model and model_check benches (one rx transient at each corner) take about 45, an estimate from the time of single runs.
+Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 30.5 to 33.3 minutes on 8 cores and 188 to 212 CPU minutes on this machine in three clean-clone runs of the same circuits and benches (the last, 32.0 and 193), of which the model and model_check benches (one rx transient at each corner) take about 45, an estimate from the time of single runs.
 
 ## Use
 

@@ -150,13 +150,14 @@ proc band {inst parity half} {
     return [list $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]]
 }
 
-# metal1 strap over the gate contacts; both rows of contacts are joined on the
-# left of the device; returns the metal2 pad of via1 at x (top or bottom side)
+# metal1 strap over each row of gate contacts; with contacts at both ends the two
+# rows are joined on both sides of the device; returns the metal2 pad of via1 at x
 proc gate {inst side x} {
     set pads [shapes $inst polycont]
-    set col0 [lindex [columns $inst] 0]
-    set cy [expr {([lindex $col0 1] + [lindex $col0 3]) / 2}]
-    set left [expr {[lindex $col0 0] - 0.5}]
+    set cols [columns $inst]
+    set cy [expr {([lindex $cols 0 1] + [lindex $cols 0 3]) / 2}]
+    set left [expr {[lindex $cols 0 0] - 0.5}]
+    set right [expr {[lindex $cols end 2] + 0.5}]
     set rows {}
     foreach s {1 -1} {
         set sel {}
@@ -172,12 +173,13 @@ proc gate {inst side x} {
     if {[llength $rows] == 2} {
         foreach r $rows {
             lassign $r s px1 px2 py
-            rect m1 $left [expr {$py - 0.115}] $px2 [expr {$py + 0.115}]
+            rect m1 [expr {$left - 0.1}] [expr {$py - 0.115}] [expr {$right + 0.1}] [expr {$py + 0.115}]
         }
-        rect m1 $left [lindex $rows 1 3] [expr {$left + 0.2}] [lindex $rows 0 3]
+        rect m1 [expr {$left - 0.1}] [lindex $rows 1 3] [expr {$left + 0.2}] [lindex $rows 0 3]
+        rect m1 [expr {$right - 0.2}] [lindex $rows 1 3] [expr {$right + 0.1}] [lindex $rows 0 3]
     } else {
         lassign [lindex $rows 0] s px1 px2 py
-        rect m1 $px1 [expr {$py - 0.115}] $px2 [expr {$py + 0.115}]
+        rect m1 [expr {min($px1, $x - 0.18)}] [expr {$py - 0.115}] [expr {max($px2, $x + 0.18)}] [expr {$py + 0.115}]
     }
     foreach r $rows {
         lassign $r s px1 px2 py
@@ -191,15 +193,53 @@ proc gate {inst side x} {
     error "no gate contact on the $side of $inst"
 }
 
-# lowest contact row (with its metal1) of a guard ring drawn with viagb
-proc ring_bottom {inst} {
-    lassign $::org($inst) cx cy
+# switch gates, contacted at both ends: a metal1 strap over each row of contacts and
+# one metal3 line over the device that takes both rows; returns the metal2 pad of the
+# inner row's via1, from which the line rises
+proc switch_gate {inst inner x} {
+    set pads [shapes $inst polycont]
+    set col0 [lindex [columns $inst] 0]
+    set cy [expr {([lindex $col0 1] + [lindex $col0 3]) / 2}]
+    foreach s {1 -1} {
+        set sel {}
+        foreach p $pads {
+            if {([lindex $p 1] - $cy) * $s > 0} { lappend sel $p }
+        }
+        set px1 [expr {[lindex [lsort -real -index 0 $sel] 0 0] - 0.06}]
+        set px2 [expr {[lindex [lsort -real -index 2 $sel] end 2] + 0.06}]
+        set py($s) [expr {([lindex $sel 0 1] + [lindex $sel 0 3]) / 2}]
+        rect m1 $px1 [expr {$py($s) - 0.115}] $px2 [expr {$py($s) + 0.115}]
+    }
+    set s [expr {$inner eq "top" ? 1 : -1}]
+    set yv [expr {$py($s) + $s * 0.335}]
+    rect m1 [expr {$x - 0.33}] [expr {$py($s) - 0.115 * $s}] [expr {$x + 0.33}] [expr {$yv + 0.13 * $s}]
+    via 1 $x $yv 0.15
+    rect m2 [expr {$x - 0.33}] [expr {$yv - 0.25}] [expr {$x + 0.33}] [expr {$yv + 0.25}]
+
+    # the outer row's vias sit a little outside the row, clear of the band
+    set outer [expr {$py([expr {-$s}]) - $s * 0.12}]
+    rect m1 [expr {$x - 0.33}] [expr {$outer - 0.2}] [expr {$x + 0.33}] [expr {$outer + 0.2}]
+    via 1 $x $outer 0.15
+    via 2 $x $outer 0.11
+    rect m2 [expr {$x - 0.33}] [expr {$outer - 0.25}] [expr {$x + 0.33}] [expr {$outer + 0.25}]
+    vwire m3 $x $yv $outer 0.6
+    return [list [expr {$x - 0.28}] [expr {$yv - 0.18}] [expr {$x + 0.28}] [expr {$yv + 0.18}]]
+}
+
+# outermost contact row (with its metal1) of a guard ring drawn with viagb or viagt
+proc ring_row {inst side} {
+    lassign $::ctr($inst) cx cy
+    set s [expr {$side eq "top" ? 1 : -1}]
     set best {}
     foreach r [shapes $inst viali] {
-        if {[lindex $r 1] < $cy && ($best eq "" || [lindex $r 1] < [lindex $best 1])} { set best $r }
+        if {([lindex $r 1] - $cy) * $s > 0 && ($best eq "" || ([lindex $r 1] - [lindex $best 1]) * $s > 0)} {
+            set best $r
+        }
     }
+    if {$best eq ""} { error "no ring contacts on the $side of $inst" }
     return $best
 }
+proc ring_bottom {inst} { return [ring_row $inst bottom] }
 
 # resistor ends (metal1), lower one first; snake ends on li get mcon and metal1
 proc res_ends {inst} {
@@ -219,18 +259,21 @@ proc res_ends {inst} {
 }
 
 # from a metal2 shape, a stub at its centre height to x, via2, and a metal3 drop to y
-proc hook {shape x y} {
+# (a wider line gets a row of vias at each end)
+proc hook {shape x y {w 0.4}} {
     lassign $shape x1 y1 x2 y2
     set ym [expr {($y1 + $y2) / 2}]
     set h [expr {max(0.36, $y2 - $y1)}]
+    set half [expr {max(0.2, $w / 2)}]
     if {$x < $x1} {
-        rect m2 [expr {$x - 0.2}] [expr {$ym - $h / 2}] $x2 [expr {$ym + $h / 2}]
+        rect m2 [expr {$x - $half}] [expr {$ym - $h / 2}] $x2 [expr {$ym + $h / 2}]
     } elseif {$x > $x2} {
-        rect m2 $x1 [expr {$ym - $h / 2}] [expr {$x + 0.2}] [expr {$ym + $h / 2}]
+        rect m2 $x1 [expr {$ym - $h / 2}] [expr {$x + $half}] [expr {$ym + $h / 2}]
     }
-    via 2 $x $ym
-    vwire m3 $x $ym $y
-    via 2 $x $y
+    set d [expr {max(0.0, $w / 2 - 0.19)}]
+    via 2 $x $ym $d
+    vwire m3 $x $ym $y $w
+    via 2 $x $y $d
 }
 
 # from a metal1 shape, the same through via1
@@ -252,15 +295,35 @@ proc halves {w nf mult} {
     return [list [expr {double($w) / $nf / 2}] [expr {$nf * $mult}]]
 }
 
+# array of vias of one kind over a rectangle, with the metal around it
+proc vias {n x1 y1 x2 y2} {
+    box [q [expr {min($x1, $x2)}]]um [q [expr {min($y1, $y2)}]]um \
+        [q [expr {max($x1, $x2)}]]um [q [expr {max($y1, $y2)}]]um
+    sky130::via${n}_draw
+}
+
+# substrate tap strip with metal1 along it
+proc tapstrip {x1 x2 y} {
+    rect psubdiff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.12}] [expr {$y - 0.17}] [expr {$x2 - 0.12}] [expr {$y + 0.17}]
+    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.12}] [expr {$y - 0.2}] [expr {$x2 - 0.12}] [expr {$y + 0.2}]
+}
+
 # floorplan (um): phases 0 and 180 take the left two slices and 90 and 270 the right two,
-# so that each A1 pair sits between its own slices
+# so that each A1 pair sits between its own slices; quad A sits above them between the
+# two halves of the C_bb array, with lo_driver_a over it
 set slice 72.0
 set slot {0 0 1 2 2 1 3 3}
 set phases {0 1 2 3}
 set cap_w 30
 set cap_pitch [expr {$cap_w + 1.5}]
+set cap_col [expr {$cap_w + 4.0}]
 set cap_h [expr {$cap_w + 0.4}]
-set caps_top [expr {(max($cbb_units, $cc_units) - 1) * $cap_pitch + $cap_h}]
+set cc_rows [expr {($cc_units + 1) / 2}]
+set cbb_rows [expr {$cbb_units / 2}]
+set caps_top [expr {($cc_rows - 1) * $cap_pitch + $cap_h}]
 set rb_y [expr {$caps_top + 23.0}]
 set dev_y [expr {$rb_y + 31.0}]
 set c3 [expr {$dev_y + 5.0}]
@@ -277,6 +340,7 @@ set y_y1 [list [expr {$c3 + 3.8}] [expr {$c3 + 4.6}] [expr {$c3 + 5.4}] [expr {$
 set y_vss [expr {$c3 + 7.4}]
 set y_vdd [expr {$c3 + 9.1}]
 set y_vb2 [expr {$dev_y - 6.0}]
+set y_vss_dev [expr {$dev_y - 4.6}]
 
 # A1 row and the x1 buses above it take their heights from the feedback resistors
 foreach k $phases {
@@ -285,23 +349,37 @@ foreach k $phases {
 set a1_y [expr {$c3 + 11.0 + [high rf0] / 2}]
 set x1_bus [expr {$a1_y + [high rf0] / 2 + 2.6}]
 
+# x1 trunks above the x1 buses join each phase's switch, C_bb, C_c and A1
+set trunk_w 4.5
+foreach k $phases {
+    set trunk_y($k) [expr {$x1_bus + 3 * 1.2 + 3.0 + $trunk_w / 2 + $k * ($trunk_w + 1.0)}]
+}
+set band_y [expr {$trunk_y(3) + $trunk_w / 2 + 2.5}]
+
 # quad A: two rows of four half switches around the rf line, rows in reverse order
 lassign [halves $sw_w $sw_nf $sw_mult] sw_fw sw_half
 set order_top {0 1 2 3}
 set order_bottom {3 2 1 0}
 for {set i 0} {$i < 4} {incr i} {
-    put sw_t$i sky130_fd_pr__nfet_03v3_nvt [park] 0 w $sw_fw l $sw_l nf $sw_half m 1 topc 1 botc 0
-    put sw_b$i sky130_fd_pr__nfet_03v3_nvt [park] 0 w $sw_fw l $sw_l nf $sw_half m 1 topc 0 botc 1
+    put sw_t$i sky130_fd_pr__nfet_03v3_nvt [park] 0 w $sw_fw l $sw_l nf $sw_half m 1 topc 1 botc 1 viagl 100 viagr 100
+    put sw_b$i sky130_fd_pr__nfet_03v3_nvt [park] 0 w $sw_fw l $sw_l nf $sw_half m 1 topc 1 botc 1 viagl 100 viagr 100
 }
-set quad_pitch [expr {[wide sw_t0] + 1.1}]
+set quad_pitch [expr {[wide sw_t0] + 3.0}]
 set row_off [expr {[high sw_t0] / 2 + 1.05}]
-set quad_y [expr {$x1_bus + 4.7 + $row_off + [high sw_t0] / 2}]
+set quad_y [expr {$band_y + 3.0 + $row_off + [high sw_t0] / 2}]
 for {set i 0} {$i < 4} {incr i} {
     set ux [expr {$mid + ($i - 1.5) * $quad_pitch}]
     set ux_col($i) $ux
     move_to sw_t$i $ux [expr {$quad_y + $row_off}]
     move_to sw_b$i $ux [expr {$quad_y - $row_off}]
 }
+set quad_x1 [expr {[lindex $box(sw_t0) 0] - 3.0}]
+set quad_x2 [expr {[lindex $box(sw_t3) 2] + 1.0}]
+set sw_top [lindex $box(sw_t0) 3]
+foreach k $phases {
+    set bus_y(ga_$k) [expr {$sw_top + 1.2 + $k * 0.8}]; set bus_w(ga_$k) 0.4
+}
+set y_shield [expr {$bus_y(ga_3) + 1.5}]
 
 # lo_driver_a: one column per phase, pmos over nmos over the diode to the next
 # phase's input, with the input tracks between nmos and diode
@@ -311,10 +389,12 @@ set drvd_fw [expr {double($drvd_w) / $drvd_nf}]
 foreach k $phases {
     put dp$k sky130_fd_pr__pfet_01v8 [park] 0 w $drvp_fw l $drv_l nf $drvp_nf m 1 viagb 100
     put dn$k sky130_fd_pr__nfet_01v8 [park] 0 w $drvn_fw l $drv_l nf $drvn_nf m 1 viagb 100
-    put dd$k sky130_fd_pr__nfet_01v8 [park] 0 w $drvd_fw l $drv_l nf $drvd_nf m 1
+    put dd$k sky130_fd_pr__nfet_01v8 [park] 0 w $drvd_fw l $drv_l nf $drvd_nf m 1 viagb 100
 }
-set drv_pitch [expr {max([wide dp0], [wide dn0], [wide dd0]) + 1.8}]
-set dd_y [expr {$quad_y + $row_off + [high sw_t0] / 2 + 4.6 + [high dd0] / 2}]
+# the column's lines sit up to 5 um either side of its centre, so narrow devices
+# keep a wide pitch
+set drv_pitch [expr {max([wide dp0], [wide dn0], [wide dd0], 11.0) + 1.8}]
+set dd_y [expr {$y_shield + 1.6 + [high dd0] / 2}]
 set y_in [list]
 for {set j 0} {$j < 4} {incr j} {
     lappend y_in [expr {$dd_y + [high dd0] / 2 + 1.0 + $j * 0.8}]
@@ -327,6 +407,39 @@ foreach k $phases {
     move_to dn$k $dx $drv_y
     move_to dp$k $dx [expr {$drv_y + ([high dn$k] + [high dp$k]) / 2 + 1.85}]
 }
+set drv_x1 [expr {$drv_x(0) - [wide dp0] / 2 - 4.5}]
+set drv_x2 [expr {$drv_x(3) + [wide dp0] / 2 + 1.0}]
+
+# C_bb: two units of each phase on either side of the quad, one column per phase, in
+# mirrored order so that the phases of a pair see the same wiring
+set gap [expr {max($mid - min($quad_x1, $drv_x1), max($quad_x2, $drv_x2) - $mid) + 3.0}]
+set left_order {0 1 2 3}
+set right_order {2 3 0 1}
+for {set j 0} {$j < 4} {incr j} {
+    foreach side {left right} {
+        if {$side eq "left"} {
+            set k [lindex $left_order $j]
+            set cx [expr {$mid - $gap - ($j + 0.5) * $cap_col}]
+            set u0 0
+        } else {
+            set k [lindex $right_order $j]
+            set cx [expr {$mid + $gap + ($j + 0.5) * $cap_col}]
+            set u0 $cbb_rows
+        }
+        set cbb_cols($k,$side) $cx
+        for {set r 0} {$r < $cbb_rows} {incr r} {
+            set u [expr {$u0 + $r}]
+            put cbb${k}_$u sky130_fd_pr__cap_mim_m3_1 $cx [expr {$band_y + $cap_h / 2 + $r * $cap_pitch}] w $cap_w l $cap_w
+            set cbb_unit($k,$side,$r) cbb${k}_$u
+        }
+    }
+}
+set band_top [expr {$band_y + ($cbb_rows - 1) * $cap_pitch + $cap_h}]
+set core_x1 [expr {$mid - $gap - 4 * $cap_col - 1.0}]
+set core_x2 [expr {$mid + $gap + 4 * $cap_col + 1.0}]
+if {[lindex $box(dp0) 3] + 5.0 > $band_top} {
+    error "lo_driver_a no longer fits beside the C_bb array"
+}
 
 # amplifier slices: caps, bias resistor, devices
 set m2_fingers [expr {$m2_nf * $m2_mult}]
@@ -338,21 +451,19 @@ foreach k $phases {
     set sx [expr {[dict get $slot $k] * $slice}]
     set slice_x($k) $sx
     for {set u 0} {$u < $cc_units} {incr u} {
-        put cc${k}_$u sky130_fd_pr__cap_mim_m3_1 [expr {$sx + 17}] [expr {$u * $cap_pitch + $cap_h / 2}] w $cap_w l $cap_w
-    }
-    for {set u 0} {$u < $cbb_units} {incr u} {
-        put cbb${k}_$u sky130_fd_pr__cap_mim_m3_1 [expr {$sx + 53}] [expr {$u * $cap_pitch + $cap_h / 2}] w $cap_w l $cap_w
+        put cc${k}_$u sky130_fd_pr__cap_mim_m3_1 [expr {$sx + 17 + ($u % 2) * 36}] \
+            [expr {($u / 2) * $cap_pitch + $cap_h / 2}] w $cap_w l $cap_w
     }
     put rb$k sky130_fd_pr__res_high_po_0p35 [expr {$sx + 36}] $rb_y w 0.35 l [q $rb_seg] nx $rb_nx snake 1
-    put mfs$k sky130_fd_pr__$mfs_kind [expr {$sx + 5}] $dev_y w $mfs_w l $mfs_l nf 1 topc 1 botc 0
-    put m2_$k sky130_fd_pr__nfet_01v8_lvt [park] $dev_y w $m2_fw l $m2_l nf $m2_fingers topc 1 botc 0
+    put mfs$k sky130_fd_pr__$mfs_kind [expr {$sx + 5}] $dev_y w $mfs_w l $mfs_l nf 1 topc 1 botc 0 viagb 100
+    put m2_$k sky130_fd_pr__nfet_01v8_lvt [park] $dev_y w $m2_fw l $m2_l nf $m2_fingers topc 1 botc 0 viagb 100
     move_to m2_$k [expr {$sx + 16 + [wide m2_$k] / 2}] $dev_y
-    put m3_$k sky130_fd_pr__nfet_03v3_nvt [park] $dev_y w $m3_w l $m3_l nf 4 topc 1 botc 0
+    put m3_$k sky130_fd_pr__nfet_03v3_nvt [park] $dev_y w $m3_w l $m3_l nf 4 topc 1 botc 0 viagb 100
     move_to m3_$k [expr {[lindex $box(m2_$k) 2] + 3.0 + [wide m3_$k] / 2}] $dev_y
     put mpz$k sky130_fd_pr__pfet_01v8_lvt [park] $dev_y w $mpz_fw l $mpz_l nf $mpz_fingers topc 1 botc 0 viagb 100
     move_to mpz$k [expr {$sx + 48.5 + [wide mpz$k] / 2}] $dev_y
-    if {[lindex $box(m3_$k) 2] > $sx + 44.8 || [lindex $box(mpz$k) 2] > $sx + 70} {
-        error "slice $k: M2, M3 and MPZ no longer fit beside the C_bb line"
+    if {[lindex $box(m3_$k) 2] > $sx + 44.8 || [lindex $box(mpz$k) 2] > $sx + 67} {
+        error "slice $k: M2, M3 and MPZ no longer fit in the slice"
     }
 }
 
@@ -361,11 +472,13 @@ lassign [halves $m1n_w $m1n_nf $m1n_mult] m1n_fw m1n_half
 lassign [halves $m1p_w $m1p_nf $m1p_mult] m1p_fw m1p_half
 foreach {a b} {0 2 1 3} {
     set ax [expr {($slice_x($a) + $slice_x($b)) / 2 + $slice / 2}]
+    set a1_x($a) $ax
+    set a1_x($b) $ax
     set i 0
     foreach k [list $a $b $b $a] {
         set n [expr {$i < 2 ? "a" : "b"}]
-        put m1n${k}$n sky130_fd_pr__nfet_01v8_lvt [park] $a1_y w $m1n_fw l $m1n_l nf $m1n_half topc 1 botc 0 viagb 100
-        put m1p${k}$n sky130_fd_pr__pfet_01v8_lvt [park] $a1_y w $m1p_fw l $m1p_l nf $m1p_half topc 1 botc 0 viagb 100
+        put m1n${k}$n sky130_fd_pr__nfet_01v8_lvt [park] $a1_y w $m1n_fw l $m1n_l nf $m1n_half topc 1 botc 1 viagb 100
+        put m1p${k}$n sky130_fd_pr__pfet_01v8_lvt [park] $a1_y w $m1p_fw l $m1p_l nf $m1p_half topc 1 botc 1 viagb 100
         incr i
     }
     set a1_pitch [expr {max([wide m1n${a}a], [wide m1p${a}a]) + 1.7}]
@@ -379,8 +492,15 @@ foreach {a b} {0 2 1 3} {
     move_to rf$a [expr {$ax - 8.6 - 3 * $a1_pitch}] $a1_y
     move_to rf$b [expr {$ax + 9.8 + 3 * $a1_pitch}] $a1_y
     if {[lindex $box(rf$a) 0] < $ax - 25.5 || [lindex $box(rf$b) 2] > $ax + 35} {
-        error "A1 pair $a, $b reaches the C_bb line of its slices"
+        error "A1 pair $a, $b reaches past its slices"
     }
+}
+
+# x1 drops from the trunks to the A1 pairs and C_c: the first phase of a pair on the
+# left of the pair's centre, the second on the right
+foreach {a b} {0 2 1 3} {
+    set drop_x($a) [list [expr {$a1_x($a) - 6.5}] [expr {$a1_x($a) - 0.5}] [expr {$a1_x($a) - 0.9}]]
+    set drop_x($b) [list [expr {$a1_x($b) + 1.0}] [expr {$a1_x($b) + 7.0}] [expr {$a1_x($b) + 1.9}]]
 }
 
 # buses are drawn last, over the extent of their taps
@@ -392,16 +512,16 @@ set bus_y(vss) $y_vss;  set bus_w(vss) 1.0
 set bus_y(vdd) $y_vdd;  set bus_w(vdd) 1.0
 set bus_y(vdd_low) $y_vdd_low;  set bus_w(vdd_low) 1.0
 set bus_y(fs) $y_fs;    set bus_w(fs) 0.4
+set bus_y(vss_dev) $y_vss_dev;  set bus_w(vss_dev) 1.0
 foreach k $phases {
     set bus_y(y1_$k) [lindex $y_y1 $k]; set bus_w(y1_$k) 0.4
-    set bus_y(x1_$k) [expr {$x1_bus + $k * 0.8}]; set bus_w(x1_$k) 0.4
-    set bus_y(ga_$k) [expr {[lindex $box(sw_t0) 3] + 1.2 + $k * 0.8}]; set bus_w(ga_$k) 0.4
+    set bus_y(x1_$k) [expr {$x1_bus + $k * 1.2}]; set bus_w(x1_$k) 0.8
 }
 set bus_y(dvss) [expr {[lindex $box(dn0) 1] - 2.4}];   set bus_w(dvss) 1.0
 set bus_y(vdd_lo) [expr {[lindex $box(dp0) 3] + 2.4}]; set bus_w(vdd_lo) 1.0
 
-proc link {shape name x} {
-    hook $shape $x $::bus_y($name)
+proc link {shape name x {w 0.4}} {
+    hook $shape $x $::bus_y($name) $w
     tap $name $x
 }
 proc link1 {shape name x} {
@@ -409,7 +529,18 @@ proc link1 {shape name x} {
     tap $name $x
 }
 
-# quad A: rf between the rows, baseband down, gates up
+# a guard ring's contact row down or up to a metal2 line at y, through a via1 array
+proc ring_drop {inst side y} {
+    lassign [ring_row $inst $side] x1 y1 x2 y2
+    set ym [expr {($y1 + $y2) / 2}]
+    set xa [expr {max($x1, [lindex $::box($inst) 0] + 0.6)}]
+    set xb [expr {min($x2, [lindex $::box($inst) 2] - 0.6)}]
+    vias 1 $xa [expr {$ym - 0.13}] $xb [expr {$ym + 0.13}]
+    rect m2 [expr {($xa + $xb) / 2 - 0.5}] $ym [expr {($xa + $xb) / 2 + 0.5}] $y
+    return [expr {($xa + $xb) / 2}]
+}
+
+# quad A: rf between the rows, baseband down to the trunks on metal4, gates up
 set rf_x1 1e9; set rf_x2 -1e9
 for {set i 0} {$i < 4} {incr i} {
     set ux $ux_col($i)
@@ -419,16 +550,108 @@ for {set i 0} {$i < 4} {incr i} {
     set x_top [band sw_t$i even upper]
     set rf_bottom [band sw_b$i odd upper]
     set x_bottom [band sw_b$i even lower]
-    rect m2 [lindex $rf_top 0] [lindex $rf_bottom 1] [lindex $rf_top 2] [lindex $rf_top 3]
+    rect m2 [expr {$ux - 2.2}] [lindex $rf_bottom 1] [expr {$ux - 1.4}] [lindex $rf_top 3]
     set rf_x1 [expr {min($rf_x1, [lindex $rf_top 0])}]
     set rf_x2 [expr {max($rf_x2, [lindex $rf_top 2])}]
-    link $x_top x1_$kt [expr {$ux - 2.4}]
-    link $x_bottom x1_$kb [expr {$ux - 0.8}]
-    link [gate sw_t$i top [expr {$ux + 0.8}]] ga_$kt [expr {$ux + 0.8}]
-    link [gate sw_b$i bottom [expr {$ux + 2.4}]] ga_$kb [expr {$ux + 2.4}]
+
+    # upper band of the top switch: metal4 down the gap on the left of the column
+    lassign $x_top bx1 by1 bx2 by2
+    vias 2 [expr {$ux - 3.3}] [expr {$by1 + 0.05}] [expr {$ux + 0.1}] [expr {$by2 - 0.05}]
+    vias 3 [expr {$ux - 3.3}] [expr {$by1 + 0.05}] [expr {$ux - 1.8}] [expr {$by2 - 0.05}]
+    rect m4 [expr {$ux - 6.1}] $by1 [expr {$ux - 1.7}] $by2
+    rect m4 [expr {$ux - 6.1}] [expr {$trunk_y($kt) - $trunk_w / 2}] [expr {$ux - 3.9}] $by2
+    vias 3 [expr {$ux - 6.0}] [expr {$trunk_y($kt) - $trunk_w / 2 + 0.2}] [expr {$ux - 4.0}] [expr {$trunk_y($kt) + $trunk_w / 2 - 0.2}]
+    lappend trunk_taps($kt) [expr {$ux - 6.1}] [expr {$ux - 3.9}]
+
+    # lower band of the bottom switch: metal4 down the middle of the column, clear of the gate line
+    lassign $x_bottom bx1 by1 bx2 by2
+    vias 2 [expr {$ux - 3.3}] [expr {$by1 + 0.05}] [expr {$ux + 1.7}] [expr {$by2 - 0.05}]
+    vias 3 [expr {$ux - 1.5}] [expr {$by1 + 0.05}] [expr {$ux + 1.4}] [expr {$by2 - 0.05}]
+    rect m4 [expr {$ux - 1.6}] [expr {$trunk_y($kb) - $trunk_w / 2}] [expr {$ux + 1.5}] $by2
+    vias 3 [expr {$ux - 1.5}] [expr {$trunk_y($kb) - $trunk_w / 2 + 0.2}] [expr {$ux + 1.4}] [expr {$trunk_y($kb) + $trunk_w / 2 - 0.2}]
+    lappend trunk_taps($kb) [expr {$ux - 1.6}] [expr {$ux + 1.5}]
+
+    # gates: contacted at both ends, reached from the rows' inner sides
+    link [switch_gate sw_t$i bottom [expr {$ux + 0.8}]] ga_$kt [expr {$ux + 0.8}] 0.6
+    link [switch_gate sw_b$i top [expr {$ux + 2.4}]] ga_$kb [expr {$ux + 2.4}] 0.6
 }
 hwire m2 $rf_x1 $rf_x2 $quad_y 1.0
 pin rf_a m2 [expr {$rf_x1 + 0.3}] $quad_y
+
+# quad rings: contacts on their sides only, away from the gate rows, joined by metal1 in
+# the gaps and under the quad to a strip that reaches the C_bb bottom plates (vss)
+set y_ring_lo [expr {[lindex $box(sw_b0) 1] - 0.5}]
+hwire m1 [expr {$mid - $gap - 1.5}] [expr {$mid + $gap + 1.5}] $y_ring_lo 0.4
+for {set i 0} {$i < 4} {incr i} {
+    set cols [lsort -real -index 0 [shapes sw_t$i viali]]
+    set top [expr {[lindex $box(sw_t$i) 3] - 0.4}]
+    foreach c [list [lindex $cols 0] [lindex $cols end]] {
+        lassign $c cx1 - cx2 -
+        rect m1 [expr {$cx1 - 0.03}] [expr {$y_ring_lo - 0.2}] [expr {$cx2 + 0.03}] $top
+    }
+}
+tapstrip [expr {$mid - $gap + 0.5}] [expr {$mid + $gap - 0.5}] $y_shield
+hwire m1 [expr {$mid - $gap - 1.5}] [expr {$mid + $gap + 1.5}] $y_shield 0.4
+set inner_left [lindex $box($cbb_unit([lindex $left_order 0],left,0)) 2]
+set inner_right [lindex $box($cbb_unit([lindex $right_order 0],right,0)) 0]
+foreach y [list $y_ring_lo $y_shield] {
+    foreach {xe s} [list $inner_left 1 $inner_right -1] {
+        set xv [expr {$xe + $s * 2.2}]
+        vias 1 [expr {$xv - 0.4}] [expr {$y - 0.13}] [expr {$xv + 0.4}] [expr {$y + 0.13}]
+        vias 2 [expr {$xv - 0.4}] [expr {$y - 0.15}] [expr {$xv + 0.4}] [expr {$y + 0.15}]
+        rect m3 [expr {$xe - $s * 1.0}] [expr {$y - 0.5}] [expr {$xv + $s * 0.5}] [expr {$y + 0.5}]
+    }
+}
+
+# C_bb: rows joined on both plates, columns joined on the bottom plate, the top
+# plates down to their trunk on metal4 where no x1 drop passes
+foreach side {left right} {
+    set col_x {}
+    foreach k $phases {
+        set u $cbb_unit($k,$side,0)
+        lassign $box($u) ux1 uy1 ux2 uy2
+        lappend col_x [list $ux1 $ux2]
+        for {set r 1} {$r < $cbb_rows} {incr r} {
+            set cy [lindex $ctr($cbb_unit($k,$side,$r)) 1]
+            rect m4 [expr {$ux1 + 19}] [expr {$cy - $cap_pitch / 2 - 1.75}] [expr {$ux1 + 25}] [expr {$cy - $cap_w / 2 + 1}]
+            rect m3 $ux1 [expr {$cy - $cap_pitch / 2 - 0.55}] $ux2 [expr {$cy - $cap_h / 2 + 0.2}]
+        }
+        set strap {}
+        foreach offset {6 20 1 13} {
+            set sx1 [expr {$ux1 + $offset}]; set sx2 [expr {$sx1 + 10}]
+            set clear 1
+            foreach other $phases {
+                if {$other == $k} continue
+                lassign $drop_x($other) dx1 dx2
+                if {$sx2 + 1.0 > $dx1 && $sx1 - 1.0 < $dx2} { set clear 0 }
+            }
+            if {$clear} { set strap [list $sx1 $sx2]; break }
+        }
+        if {$strap eq ""} { error "no room for the C_bb strap of phase $k ($side)" }
+        lassign $strap sx1 sx2
+        set cy [lindex $ctr($u) 1]
+        rect m4 $sx1 [expr {$trunk_y($k) - $trunk_w / 2}] $sx2 [expr {$cy - $cap_w / 2 + 1}]
+        vias 3 [expr {$sx1 + 0.1}] [expr {$trunk_y($k) - $trunk_w / 2 + 0.2}] [expr {$sx2 - 0.1}] [expr {$trunk_y($k) + $trunk_w / 2 - 0.2}]
+        lappend trunk_taps($k) $sx1 $sx2
+    }
+    set col_x [lsort -real -index 0 $col_x]
+    set row_lo [expr {$band_y + 0.2}]
+    set row_hi [expr {$band_top - 0.2}]
+    for {set j 1} {$j < [llength $col_x]} {incr j} {
+        rect m3 [lindex $col_x [expr {$j - 1}] 1] $row_lo [lindex $col_x $j 0] $row_hi
+    }
+    if {$side eq "left"} {
+        set xe [lindex $col_x 0 0]
+        rect m3 [expr {$xe - 3.0}] [expr {$y_vss - 0.5}] [expr {$xe + 0.5}] $row_hi
+        via 2 [expr {$xe - 1.5}] $y_vss 0.6 0.2
+        tap vss [expr {$xe - 1.5}]
+    } else {
+        set xe [lindex $col_x end 1]
+        rect m3 [expr {$xe - 0.5}] [expr {$y_vss - 0.5}] [expr {$xe + 3.0}] $row_hi
+        via 2 [expr {$xe + 1.5}] $y_vss 0.6 0.2
+        tap vss [expr {$xe + 1.5}]
+    }
+}
 
 # lo_driver_a: gate line at x_ga, input line at x_in, diode source riser at x_next
 set in_x1 1e9; set in_x2 -1e9
@@ -449,8 +672,8 @@ foreach k $phases {
     }
     tap dvss [lindex $n_vss 0]
     tap dvss [lindex $n_vss 2]
-    link $p_out ga_$k $x_ga
-    hook $n_out $x_ga [expr {([lindex $n_out 1] + [lindex $n_out 3]) / 2}]
+    link $p_out ga_$k $x_ga 0.8
+    hook $n_out $x_ga [expr {([lindex $n_out 1] + [lindex $n_out 3]) / 2}] 0.8
     link $p_vdd vdd_lo [expr {$dx + 5.0}]
     link $p_vdd vdd_lo [expr {$dx + 0.5}]
     link1 [ring_bottom dp$k] vdd_lo [expr {$dx - 5.0}]
@@ -464,13 +687,15 @@ foreach k $phases {
     hook $g_p $x_in $top
     pin lo_in$k m3 $x_in $top input
 
-    # diode: gate and drain on the gate line, source up to the next phase's track
+    # diode: gate and drain on the gate line, source up to the next phase's track,
+    # its ring up to the drivers' own ground
     set d_ga [band dd$k odd upper]
     set d_in [band dd$k even lower]
-    via 2 $x_ga [expr {([lindex $d_ga 1] + [lindex $d_ga 3]) / 2}]
+    hook $d_ga $x_ga [expr {([lindex $d_ga 1] + [lindex $d_ga 3]) / 2}]
     set g_d [gate dd$k top $x_ga]
     via 2 $x_ga [expr {([lindex $g_d 1] + [lindex $g_d 3]) / 2}]
     hook $d_in $x_next [lindex $y_in $next]
+    link1 [ring_bottom dd$k] dvss [expr {$dx - 2.6}]
     set in_x1 [expr {min($in_x1, $x_next)}]
     set in_x2 [expr {max($in_x2, $x_in)}]
 }
@@ -480,40 +705,60 @@ foreach y $y_in {
     hwire m2 [expr {$in_x1 - 0.4}] [expr {$in_x2 + 0.4}] $y
 }
 
+# the drivers' ground returns to the vss pin on its own metal4, over the C_bb array
+set x_dvss [expr {$drv_x1 + 1.0}]
+set x_pin [expr {$core_x1 - 4.0}]
+set y_over [expr {$band_top + 3.0}]
+vias 2 [expr {$x_dvss - 0.8}] [expr {$bus_y(dvss) - 0.35}] [expr {$x_dvss + 0.8}] [expr {$bus_y(dvss) + 0.35}]
+vias 3 [expr {$x_dvss - 0.8}] [expr {$bus_y(dvss) - 0.35}] [expr {$x_dvss + 0.8}] [expr {$bus_y(dvss) + 0.35}]
+tap dvss $x_dvss
+rect m4 [expr {$x_dvss - 1.0}] [expr {$bus_y(dvss) - 0.5}] [expr {$x_dvss + 1.0}] [expr {$y_over + 1.0}]
+rect m4 [expr {$x_pin - 1.0}] [expr {$y_over - 1.0}] [expr {$x_dvss + 1.0}] [expr {$y_over + 1.0}]
+rect m4 [expr {$x_pin - 1.0}] [expr {$y_vss - 0.5}] [expr {$x_pin + 1.0}] [expr {$y_over + 1.0}]
+vias 3 [expr {$x_pin - 0.8}] [expr {$y_vss - 0.35}] [expr {$x_pin + 0.8}] [expr {$y_vss + 0.35}]
+vias 2 [expr {$x_pin - 0.8}] [expr {$y_vss - 0.35}] [expr {$x_pin + 0.8}] [expr {$y_vss + 0.35}]
+tap vss $x_pin
+
 # amplifier slices
 set y_tab [expr {$caps_top + 1.5}]
 foreach k $phases {
     set sx $slice_x($k)
     set x_g [expr {$sx + 11.0}]
-    set x_x1 [expr {$sx + 45.5}]
+    set x_g2 [expr {$sx + 47.0}]
 
-    # caps: C_c on the left (top plate to the M2 gate), C_bb on the right; the
-    # bottom plate of each unit reaches metal4 only in a strip along its right side
-    lassign $box(cc${k}_0) cc_x1 - cc_x2
-    lassign $box(cbb${k}_0) cbb_x1 - cbb_x2
+    # C_c: bottom plates (x1) joined on metal3, top plates (M2 gate) up to the tab line
     for {set u 0} {$u < $cc_units} {incr u} {
-        set cy [lindex $ctr(cc${k}_$u) 1]
-        rect m4 [expr {$cc_x2 - 0.5}] [expr {$cy - 5}] [expr {$cbb_x1 + 1.4}] [expr {$cy + 5}]
-        if {$u > 0} {
-            rect m4 [expr {$cc_x1 + 1}] [expr {$cy - $cap_pitch / 2 - 1.75}] [expr {$cc_x1 + 7}] [expr {$cy - $cap_w / 2 + 1}]
-            rect m3 $cc_x1 [expr {$cy - $cap_pitch / 2 - 0.55}] $cc_x2 [expr {$cy - $cap_h / 2 + 0.2}]
+        lassign $box(cc${k}_$u) cx1 cy1 cx2 cy2
+        if {$u % 2 == 1} {
+            lassign $box(cc${k}_[expr {$u - 1}]) lx1 ly1 lx2 ly2
+            rect m3 $lx2 [expr {$cy1 + 0.2}] $cx1 [expr {$cy2 - 0.2}]
+        }
+        if {$u >= 2} {
+            set cy [lindex $ctr(cc${k}_$u) 1]
+            rect m4 [expr {$cx1 + 1}] [expr {$cy - $cap_pitch / 2 - 1.75}] [expr {$cx1 + 7}] [expr {$cy - $cap_w / 2 + 1}]
+            rect m3 $cx1 [expr {$cy - $cap_pitch / 2 - 0.55}] $cx2 [expr {$cy - $cap_h / 2 + 0.2}]
         }
     }
-    for {set u 1} {$u < $cbb_units} {incr u} {
-        set cy [lindex $ctr(cbb${k}_$u) 1]
-        rect m4 [expr {$cbb_x1 + 19}] [expr {$cy - $cap_pitch / 2 - 1.75}] [expr {$cbb_x1 + 25}] [expr {$cy - $cap_w / 2 + 1}]
-        rect m3 $cbb_x1 [expr {$cy - $cap_pitch / 2 - 0.55}] $cbb_x2 [expr {$cy - $cap_h / 2 + 0.2}]
+    set cc_top [expr {$caps_top - 1.6}]
+    foreach xg [list $x_g $x_g2] {
+        rect m4 [expr {$xg - 0.5}] $cc_top [expr {$xg + 0.5}] [expr {$y_tab + 0.4}]
+        via 3 $xg $y_tab 0.1 0.1
     }
-    rect m3 [expr {$cbb_x1 + 3}] -1.6 [expr {$cbb_x2 - 3}] 0.5
-    set cc_top [expr {[lindex $ctr(cc${k}_[expr {$cc_units - 1}]) 1] + $cap_w / 2 - 1.6}]
-    set cbb_top [expr {[lindex $ctr(cbb${k}_[expr {$cbb_units - 1}]) 1] + $cap_w / 2 - 1.6}]
-    rect m4 [expr {$x_g - 0.5}] $cc_top [expr {$x_g + 0.5}] [expr {$y_tab + 0.4}]
-    via 3 $x_g $y_tab 0.1 0.1
-    rect m4 [expr {$x_x1 - 0.5}] $cbb_top [expr {$x_x1 + 0.5}] [expr {$y_tab + 0.4}]
-    via 3 $x_x1 $y_tab 0.1 0.1
-    vwire m3 $x_x1 $y_tab $bus_y(x1_$k)
-    via 2 $x_x1 $bus_y(x1_$k)
-    tap x1_$k $x_x1
+    hwire m3 $x_g $x_g2 $y_tab 0.6
+    box [q [expr {$x_g + 5}]]um [q [expr {$y_tab - 0.2}]]um [q [expr {$x_g + 5.4}]]um [q [expr {$y_tab + 0.2}]]um
+    label xa2_${k}_g FreeSans 0.3 0 0 0 c metal3
+
+    # x1 drop: trunk to the x1 bus of the A1 pair and down to the C_c bottom plates
+    lassign $drop_x($k) dx1 dx2 dxv
+    rect m4 $dx1 [expr {$caps_top + 0.5}] $dx2 [expr {$trunk_y($k) + $trunk_w / 2}]
+    vias 3 [expr {$dx1 + 0.1}] [expr {$trunk_y($k) - $trunk_w / 2 + 0.2}] [expr {$dx2 - 0.1}] [expr {$trunk_y($k) + $trunk_w / 2 - 0.2}]
+    lappend trunk_taps($k) $dx1 $dx2
+    via 3 $dxv $bus_y(x1_$k) 0.0 0.1
+    via 2 $dxv $bus_y(x1_$k) 0.0 0.1
+    rect m3 [expr {$dxv - 0.3}] [expr {$bus_y(x1_$k) - 0.35}] [expr {$dxv + 0.3}] [expr {$bus_y(x1_$k) + 0.35}]
+    tap x1_$k $dxv
+    rect m3 $dx1 [expr {$caps_top - 1.0}] $dx2 [expr {$caps_top + 3.5}]
+    vias 3 [expr {$dx1 + 0.1}] [expr {$caps_top + 0.7}] [expr {$dx2 - 0.1}] [expr {$caps_top + 3.3}]
 
     # bias resistor: lower end to the M2 gate, upper end to vb2
     lassign [res_ends rb$k] rb_low rb_high
@@ -547,6 +792,20 @@ foreach k $phases {
     link1 [ring_bottom mpz$k] vdd_low [expr {$px1 + 1.3}]
     set out_bus($k) $taps(out)
     unset taps(out)
+
+    # rings of M2, M3 and the fast-settling switch to the quiet ground below the row
+    foreach inst [list mfs$k m2_$k m3_$k] {
+        tap vss_dev [ring_drop $inst bottom $y_vss_dev]
+    }
+}
+
+# the quiet ground under the slice devices rises to vss where no A1 line comes down
+foreach xr [list -1.5 [expr {2 * $slice - 1.5}] [expr {$width - 1.5}]] {
+    via 2 $xr $y_vss_dev 0.0 0.2
+    vwire m3 $xr $y_vss_dev $y_vss 0.6
+    via 2 $xr $y_vss 0.0 0.2
+    tap vss_dev $xr
+    tap vss $xr
 }
 
 # A1: gates up to x1, drains down to y1
@@ -568,14 +827,13 @@ foreach k $phases {
     link1 $rf_high x1_$k $rx
 }
 
-# supplies at the edges: cap bottom plates and grounds on the left, the two vdd buses on the right
-set edge -3.0
-rect m3 $edge -3.0 [expr {$width + 1}] -1.5
-vwire m3 $edge -3.0 $bus_y(dvss) 1.0
-foreach name {vss dvss} {
-    via 2 $edge $bus_y($name) 0.2 0.2
-    tap $name $edge
+# trunks
+foreach k $phases {
+    set xs [lsort -real $trunk_taps($k)]
+    hwire m3 [lindex $xs 0] [lindex $xs end] $trunk_y($k) $trunk_w
 }
+
+# the vdd buses join at the right edge
 set edge [expr {$width + 2.0}]
 vwire m3 $edge $y_vdd_low $y_vdd 1.0
 foreach name {vdd vdd_low} {
@@ -597,6 +855,17 @@ foreach {name class} {vb2 input vbp input fs input vdd inout vss inout} {
     pin $name m2 [expr {[lindex [lsort -real $taps($name)] 0] - 0.2}] $bus_y($name) $class
 }
 pin vdd_lo m2 [expr {[lindex [lsort -real $taps(vdd_lo)] 0] - 0.2}] $bus_y(vdd_lo) inout
+
+# names of the inner nets that benches probe and merged extractions keep
+proc name_net {name layer x y} {
+    box [q [expr {$x - 0.2}]]um [q [expr {$y - 0.2}]]um [q [expr {$x + 0.2}]]um [q [expr {$y + 0.2}]]um
+    label $name FreeSans 0.3 0 0 0 c $layer
+}
+foreach k $phases {
+    name_net ga$k metal2 [expr {[lindex [lsort -real $taps(ga_$k)] 0] - 0.2}] $bus_y(ga_$k)
+    name_net x1_$k metal3 [expr {[lindex [lsort -real $trunk_taps($k)] 0] + 0.5}] $trunk_y($k)
+    name_net y1_$k metal2 [expr {[lindex [lsort -real $taps(y1_$k)] 0] - 0.2}] $bus_y(y1_$k)
+}
 
 # write
 select top cell

@@ -2,6 +2,7 @@ import argparse
 import os
 import subprocess
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +18,7 @@ from rxmeas.netlist import spice_number, subckt_statements
 class Network:
     """Resistors and devices of one flat subcircuit extracted with resistance."""
 
-    def __init__(self, path, subckt):
+    def __init__(self, path, subckt, capacitance_only=False):
         self.resistors, self.devices = [], []
         for fields in subckt_statements(path, subckt):
             kind = fields[0][0].lower()
@@ -32,15 +33,20 @@ class Network:
                 positional = [field for field in fields[1:] if "=" not in field]
                 if len(positional) < 3:
                     raise MeasurementError(f"{path}: instance {fields[0]} has no terminals")
-                self.devices.append((fields[0], tuple(positional[:-1]), positional[-1].lower()))
-        if not self.resistors:
+                parameters = {}
+                for field in fields[1:]:
+                    key, _, value = field.partition("=")
+                    if value:
+                        parameters[key.lower()] = spice_number(value)
+                self.devices.append((fields[0], tuple(positional[:-1]), positional[-1].lower(), parameters))
+        if not self.resistors and not capacitance_only:
             raise MeasurementError(f"{path}: {subckt} holds no resistors; was it extracted with resistance?")
 
     def terminals(self, model, net, position, where=None):
         """Terminal nodes of the devices of a model whose terminal at position lies on net;
         where, a {position: net} map, narrows the devices down."""
         found = set()
-        for _, nodes, name in self.devices:
+        for _, nodes, name, _ in self.devices:
             if name != model.lower() or len(nodes) <= position or not on_net(nodes[position], net):
                 continue
             if where and not all(len(nodes) > other and on_net(nodes[other], wanted)
@@ -53,7 +59,7 @@ class Network:
         """Drain or source nodes on net of the transistors of a model with their gate on gate
         and their other channel terminal on other."""
         found = set()
-        for _, nodes, name in self.devices:
+        for _, nodes, name, _ in self.devices:
             if name != model.lower() or len(nodes) != 4 or not on_net(nodes[1], gate):
                 continue
             for here, there in ((nodes[0], nodes[2]), (nodes[2], nodes[0])):
@@ -185,6 +191,28 @@ def wiring_figures(paths):
     return figures
 
 
+def device_sizes(devices):
+    """Summed size of the devices of each model, fingers and units added: w times l, or l alone
+    where a device has no w (a resistor of fixed width). A merged device's w is already the
+    sum of its fingers."""
+    sizes = defaultdict(float)
+    for name, _, model, parameters in devices:
+        if "l" not in parameters:
+            raise MeasurementError(f"device {name} has no l")
+        sizes[model] += parameters.get("w", 1.0) * parameters["l"] * parameters.get("m", 1)
+    return dict(sizes)
+
+
+def same_circuit(network, netlist, subckt):
+    """Fail unless the simulated netlist holds the devices that the extraction measured."""
+    measured, simulated = device_sizes(network.devices), device_sizes(Network(netlist, subckt, True).devices)
+    for model in sorted(set(measured) | set(simulated)):
+        first, second = measured.get(model, 0.0), simulated.get(model, 0.0)
+        if abs(first - second) > 0.01 * max(first, second):
+            raise MeasurementError(f"{model}: {first:.4g} um2 measured against {second:.4g} um2 simulated; "
+                                   "the layout is not the circuit that the benches simulate")
+
+
 def extract(gds, cell, directory):
     """Magic's resistance extraction of a drawn cell, flattened, into directory."""
     flat = f"{cell}_flat"
@@ -208,13 +236,20 @@ def main(argv=None):
     parser.add_argument("--cell", default="rx_core")
     parser.add_argument("--netlist", help="an extracted netlist to read instead of extracting the layout")
     parser.add_argument("--subckt", help="its subcircuit (default: the cell's flattened name)")
+    parser.add_argument("--simulated", help="the netlist that the benches simulate, whose devices the "
+                                            "extraction must hold (default: $SIGNOFF_NETLIST)")
     arguments = parser.parse_args(argv)
     try:
         if arguments.netlist:
             netlist, subckt = arguments.netlist, arguments.subckt or f"{arguments.cell}_flat"
         else:
             netlist, subckt = extract(arguments.gds, arguments.cell, run_directory())
-        print_figures(wiring_figures(core_paths(Network(netlist, subckt))))
+        network = Network(netlist, subckt)
+        simulated = arguments.simulated or os.environ.get("SIGNOFF_NETLIST")
+        if not simulated:
+            raise MeasurementError("no simulated netlist to compare with (--simulated or SIGNOFF_NETLIST)")
+        same_circuit(network, simulated, arguments.cell)
+        print_figures(wiring_figures(core_paths(network)))
     except MeasurementError as error:
         print(f"rxmeas.wiring: {error}", file=sys.stderr)
         return 1

@@ -104,8 +104,43 @@ def test_capacitance_only_extraction_fails(tmp_path):
         Network(path, "rx_core_flat")
 
 
+def simulated_core(path, lines):
+    path.write_text(".subckt rx_core rf_a vss\n" + "\n".join(lines) + "\n.ends rx_core\n")
+    return path
+
+
+def core_devices(phases=4, switch_width=6):
+    """The core's devices as the benches simulate them, each phase's fingers merged."""
+    lines = []
+    for phase in range(phases):
+        lines += [f"X{phase}0 rf_a ga{phase} x1_{phase} vss {NATIVE} w={switch_width} l=0.5 nf=1",
+                  f"X{phase}1 x1_{phase} vss {MIM} w=30 l=30", f"X{phase}2 g x1_{phase} {MIM} w=30 l=30",
+                  f"X{phase}3 y x1_{phase} vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1",
+                  f"X{phase}4 y x1_{phase} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1",
+                  f"X{phase}5 vdd_lo l g vdd_lo sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1",
+                  f"X{phase}6 g l vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1",
+                  f"X{phase}7 g g l vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1"]
+    return lines
+
+
 def test_command_reads_a_netlist(tmp_path, capsys):
-    assert main(["--netlist", str(write_core(tmp_path / "core.spice")), "--subckt", "rx_core_flat"]) == 0
+    simulated = simulated_core(tmp_path / "cells.spice", core_devices())
+    assert main(["--netlist", str(write_core(tmp_path / "core.spice")), "--subckt", "rx_core_flat",
+                 "--simulated", str(simulated)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["r_cbb_q_pair_ohm"]) == pytest.approx(2.0, rel=1e-6)
-    assert main(["--netlist", str(tmp_path / "absent.spice")]) == 1
+    assert main(["--netlist", str(tmp_path / "absent.spice"), "--simulated", str(simulated)]) == 1
+
+
+@pytest.mark.parametrize("devices", [core_devices(phases=3), core_devices(switch_width=12)])
+def test_command_refuses_another_circuit(tmp_path, capsys, devices):
+    simulated = simulated_core(tmp_path / "cells.spice", devices)
+    assert main(["--netlist", str(write_core(tmp_path / "core.spice")), "--subckt", "rx_core_flat",
+                 "--simulated", str(simulated)]) == 1
+    assert "not the circuit" in capsys.readouterr().err
+
+
+def test_command_needs_the_simulated_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert main(["--netlist", str(write_core(tmp_path / "core.spice")), "--subckt", "rx_core_flat"]) == 1
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err

@@ -18,8 +18,6 @@ LO path with both switch quads, four-phase 25% bench clock
 .param period = {1/f_lo}
 .param t_edge = 20p
 .param width = {period/4 - t_edge}
-.param th_a = {0.55*vdd_lo}
-.param th_b = {0.30*vdd_lo}
 
 * separate supply pins only to split the power
 vbuf vdd_buf 0 {vdd_lo}
@@ -48,15 +46,15 @@ cwb0 b0 0 20f
 cwb1 b1 0 20f
 cwb2 b2 0 20f
 cwb3 b3 0 20f
-cwga0 ga0 0 8f
-cwga1 ga1 0 8f
-cwga2 ga2 0 8f
-cwga3 ga3 0 8f
+cwga0 ga0 0 50f
+cwga1 ga1 0 50f
+cwga2 ga2 0 50f
+cwga3 ga3 0 50f
 cwgb0 gb0 0 8f
 cwgb1 gb1 0 8f
 cwgb2 gb2 0 8f
 cwgb3 gb3 0 8f
-cwrfa rfa 0 20f
+cwrfa rfa 0 85f
 cwrfb rfb 0 20f
 
 * quad A at the A1 input level
@@ -119,6 +117,19 @@ let rsw_b = 10m/abs(i(vrbh))
 set rsw_a_held = $&rsw_a
 set rsw_b_held = $&rsw_b
 
+* thresholds: V_on where a held switch passes 225 ohm, V_off where it passes 900 ohm
+dc von 0 2 5m
+let g_a = abs(i(vrah)) / 10m
+let g_b = abs(i(vrbh)) / 10m
+meas dc von_a when g_a=4.4444m cross=last
+meas dc voff_a when g_a=1.1111m cross=last
+meas dc von_b when g_b=4.4444m cross=last
+meas dc voff_b when g_b=1.1111m cross=last
+set v_on_a = $&von_a
+set v_off_a = $&voff_a
+set v_on_b = $&von_b
+set v_off_b = $&voff_b
+
 tran 0.5p 3.2n 0 1p
 
 let vdd = v(von)[0]
@@ -148,9 +159,11 @@ let t_edge_end = t0 + 60p
 meas tran qin integ i(vlo0) from=$&t0 to=$&t_edge_end
 let c_in_ff = 1e15*abs(qin)/vdd
 
-* windows at each quad's threshold, two periods
-let th_a = 0.55*vdd
-let th_b = 0.30*vdd
+* windows at each quad's V_on and gaps at its V_off, two periods
+let on_a = $v_on_a
+let off_a = $v_off_a
+let on_b = $v_on_b
+let off_b = $v_off_b
 let lo20 = 0.2*vdd
 let hi80 = 0.8*vdd
 foreach q a b
@@ -158,19 +171,22 @@ foreach q a b
   let win_max_$q = 0
   let gap_min_$q = 1
   let edge_max_$q = 0
-  let thr = th_$q
+  let thr = on_$q
+  let thr_off = off_$q
   let n = 0
   while n < 9
     let k = n - 4*floor(n/4)
     let td = t0 + n*per/4
     meas tran tr when v(g$q$&k)=$&thr rise=1 td=$&td
     meas tran tf when v(g$q$&k)=$&thr fall=1 td=$&tr
+    meas tran tro when v(g$q$&k)=$&thr_off rise=1 td=$&td
+    meas tran tfo when v(g$q$&k)=$&thr_off fall=1 td=$&tro
     meas tran r20 when v(g$q$&k)=$&lo20 rise=1 td=$&td
     meas tran r80 when v(g$q$&k)=$&hi80 rise=1 td=$&r20
     meas tran f80 when v(g$q$&k)=$&hi80 fall=1 td=$&r80
     meas tran f20 when v(g$q$&k)=$&lo20 fall=1 td=$&f80
     if n > 0
-      let gap = tr - tf_last
+      let gap = tro - tf_last
       if gap < gap_min_$q
         let gap_min_$q = gap
       end
@@ -191,7 +207,7 @@ foreach q a b
         let edge_max_$q = edge
       end
     end
-    let tf_last = tf
+    let tf_last = tfo
     let n = n + 1
   end
 end
@@ -210,6 +226,10 @@ foreach node lo0 lo1 lo2 lo3 b0 b1 b2 b3 ga0 ga1 ga2 ga3 gb0 gb1 gb2 gb3 rfa rfb
   end
 end
 
+echo "v_on_a = $v_on_a"
+echo "v_off_a = $v_off_a"
+echo "v_on_b = $v_on_b"
+echo "v_off_b = $v_off_b"
 echo "power_lo_mw = $&power_lo_mw"
 echo "power_buffers_mw = $&power_buf_mw"
 echo "power_driver_a_mw = $&power_dra_mw"

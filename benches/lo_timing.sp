@@ -4,10 +4,13 @@ LO timing: the LO path alone, both switch quads with their loads, four-phase ben
 * and rx_core, with their estimated wire loads; the package legs of vdd, vdd_lo and vss
 * and rx_decap as in the receiver's fixture. Quad A's baseband nodes carry the real
 * a1_amp cells, so they sit at the A1 trip point of the corner; quad B's sit near 0 V.
-* rxmeas.post lo_timing reads the windows, gaps, edges and LO input capacitance from
-* the last periods, with the gates taken against the chip's vss.
+* One more switch of each quad, swept at its baseband level of the operating point, sets
+* the quad's thresholds: V_on where it passes 225 ohm, V_off where it passes 900 ohm.
+* rxmeas.post lo_timing reads the windows at V_on, the gaps at V_off, the edges and the
+* LO input capacitance from the last periods, with the gates taken against the chip's vss.
 
 .include $ROOT/netlist/rx_top.spice
+.include $ROOT/benches/lib/switch_sweep.sp
 
 .param t_lo = {1 / f_lo}
 .param t_edge = 20p
@@ -89,6 +92,10 @@ cw_x2_1 x2_1 vss 25f
 cw_x2_2 x2_2 vss 25f
 cw_x2_3 x2_3 vss 25f
 
+* baseband levels for the threshold sweep
+elevel_a level_a 0 x1_0 vss 1
+elevel_b level_b 0 x2_0 vss 1
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -96,6 +103,22 @@ set wr_singlescale
 option numdgt=7
 save v(ga0) v(ga1) v(ga2) v(ga3) v(gb0) v(gb1) v(gb2) v(gb3)
 + v(c0) v(c1) v(c2) v(c3) i(vclk0) i(vclk1) i(vclk2) i(vclk3) i(vsup_lo) v(vss)
++ v(level_a) v(level_b) v(sweep_a_g) v(sweep_b_g) i(vsweep_a_i) i(vsweep_b_i)
+
+* switch thresholds at the operating point, clocks low
+op
+let level_a_v = v(level_a)
+let level_b_v = v(level_b)
+echo "level_a_v = $&level_a_v"
+echo "level_b_v = $&level_b_v"
+dc vsweep_a 0 $&vdd_v 10m
+let vg = v(sweep_a_g)
+let g = i(vsweep_a_i) / 1m
+wrdata thr_a.dat vg g
+dc vsweep_b 0 $&vdd_v 10m
+let vg = v(sweep_b_g)
+let g = i(vsweep_b_i) / 1m
+wrdata thr_b.dat vg g
 
 * thirty LO periods to settle (the package rings down with the load step of the start),
 * four whole periods read on a grid of T/800
@@ -121,9 +144,7 @@ let i1 = i(vclk1)
 let i2 = i(vclk2)
 let i3 = i(vclk3)
 let iddlo = -i(vsup_lo)
-let tha = 0 * time + 0.55 * vdd_v
-let thb = 0 * time + 0.30 * vdd_v
 let vdd = 0 * time + vdd_v
-wrdata lo_timing.dat ga0 ga1 ga2 ga3 gb0 gb1 gb2 gb3 c0 c1 c2 c3 i0 i1 i2 i3 iddlo tha thb vdd
+wrdata lo_timing.dat ga0 ga1 ga2 ga3 gb0 gb1 gb2 gb3 c0 c1 c2 c3 i0 i1 i2 i3 iddlo vdd
 .endc
 .end

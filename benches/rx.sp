@@ -5,6 +5,7 @@ receiver conversion gain, input match and power, whole front end on transistors
 .include $ROOT/netlist/rx_core.spice
 .include $ROOT/benches/lib/balun.sp
 .include $ROOT/benches/lib/port.sp
+.include $ROOT/benches/lib/switch_sweep.sp
 
 .param f_rf = {f_lo + f_if}
 .param t_lo = {1 / f_lo}
@@ -18,6 +19,10 @@ receiver conversion gain, input match and power, whole front end on transistors
 
 .include $ROOT/benches/lib/rx_fixture.sp
 
+* baseband levels of phase 0 for the switch threshold sweep
+elevel_a level_a 0 xdut.xfe.xcore.x1_0 vss 1
+elevel_b level_b 0 xdut.xfe.x2_0 vss 1
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -28,6 +33,18 @@ save v(port) v(ref) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(s1) v(s2) i(vs1) i
 + v(xdut.xfe.gb0) v(xdut.xfe.gb1) v(xdut.xfe.gb2) v(xdut.xfe.gb3)
 + i(vsup) i(vsup_lo) v(lo0) v(vdd_lo) v(vdd) v(vss) v(xdut.xfe.xcore.x1_0) v(xdut.xfe.x2_0)
 + v(xdut.xfe.vb2) v(xdut.xfe.vbp) v(xdut.xfe.xcore.y1_0)
++ v(sweep_a_g) v(sweep_b_g) i(vsweep_a_i) i(vsweep_b_i)
+
+* switch thresholds: one switch of each quad at its baseband level of the operating point
+dc vsweep_a 0 $&vdd_v 10m
+let vg = v(sweep_a_g)
+let g = i(vsweep_a_i) / 1m
+wrdata thr_a.dat vg g
+dc vsweep_b 0 $&vdd_v 10m
+let vg = v(sweep_b_g)
+let g = i(vsweep_b_i) / 1m
+wrdata thr_b.dat vg g
+
 tran 2p 160n 60n 8p
 
 * read window: the last 100 ns, whole periods of f_lo, f_rf and f_if
@@ -92,10 +109,8 @@ let vbp_dc = mean(vbp)
 print x1_dc x2_dc y1_dc z_dc vb2_dc vbp_dc
 
 let emf = 0 * time + emf_v
-let tha = 0 * time + 0.55 * vdd_v
-let thb = 0 * time + 0.30 * vdd_v
 let vdd = 0 * time + vdd_v
 wrdata rx.dat port ref out_ip out_in out_qp out_qn s1 s2 is1 is2 ga0 ga1 ga2 ga3 gb0 gb1 gb2 gb3 idd iddlo
-+ x1 x2 y1 z vb2 vbp emf tha thb vdd
++ x1 x2 y1 z vb2 vbp emf vdd
 .endc
 .end

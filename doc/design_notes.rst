@@ -316,11 +316,31 @@ Native switch noise read nan at ff_cold
    At ff_cold the held-on nfet_03v3_nvt of quad A gave a negative channel
    noise power, which ngspice prints as nan, the same fault that the kit has
    for a fully-on nfet_g5v0d10v5. The held switch of each quad is in series
-   with the bench resistor rext, three held switch resistances, and shares its
-   current. The estimate therefore takes each held switch's noise as a third
-   of rext's noise power at every corner, and fails on a nan anywhere else.
+   with the bench resistor rext and shares its current. The estimate
+   therefore takes each held switch's noise as rext's noise power divided by
+   the ratio of their resistances (three at first, see below) at every
+   corner, and fails on a nan anywhere else.
    With this the estimate at ff_cold is 8.27 dB, and at tt it moved from
    8.88 to 8.82 dB.
+
+Bench source from the held switch resistance
+   The held-phase bench set each node's source with rext at three held
+   switch resistances, so each node saw 4 (R_a + R_held), while the mapping
+   took the mean of both quads' effective resistances. The LO transient now
+   runs first. A replica switch of each quad, its drain and source held at
+   the node's DC level from the operating point, takes its gate from the
+   running phase 0, and its mean current over three whole periods gives
+   R_eff = 1/(4 mean g) in the simulator. reset then restores the held
+   circuit, which keeps the signal path that a plain analysis after the
+   transient lost. rext is set to 4 R_eff - R_held, so that each node sees
+   4 (R_a + R_eff) of its own quad, and the held switch's noise is rext's
+   divided by their ratio. The mapping takes each quad's R_eff weighted by
+   the share of the source's noise that enters through its node, read from
+   the two rext noise contributions. At tt this gives R_eff of 38.3 and
+   34.7 ohm (38.0 and 34.5 from the gate waveform and the conductance
+   table), a share of 0.31 for quad A's node, and 5.80 dB at 10 MHz and
+   6.83 dB at 1 MHz against 5.80 and 6.81 dB before (signoff sim, nf bench,
+   extracted core of the first drawing).
 
 Resistor temperature in ngspice
    ngspice 45 reads a resistor's instance temp as an offset from the circuit

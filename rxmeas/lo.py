@@ -1,7 +1,14 @@
+from pathlib import Path
+
 import numpy as np
 
 from rxmeas import MeasurementError
+from rxmeas.files import read_wrdata
 from rxmeas.transient import window
+
+# a switch is on below R_A and off above OFF_RATIO R_A
+R_A = 225.0
+OFF_RATIO = 4
 
 
 def _periodic(time, values, frequency):
@@ -34,34 +41,43 @@ def _levels(values):
     return float(np.median(values[values < middle])), float(np.median(values[values >= middle]))
 
 
-def lo_timing(time, gates, threshold, f_lo):
+def lo_timing(time, gates, window_threshold, gap_threshold, f_lo):
+    """Windows of a quad's four gates at window_threshold, gaps between adjacent phases at
+    gap_threshold, and 20 to 80% edges, from whole LO periods."""
     if len(gates) != 4:
         raise MeasurementError(f"{len(gates)} gate waveforms, expected 4")
-    pulses, rise_times, fall_times = [], [], []
+    if window_threshold < gap_threshold:
+        raise MeasurementError(f"window threshold {window_threshold:g} V is below the gap threshold "
+                               f"{gap_threshold:g} V")
+    windows, gap_pulses, rise_times, fall_times = [], [], [], []
     for index, gate in enumerate(gates):
         t, v, span = _periodic(time, gate, f_lo)
         periods = round(span * f_lo)
         low, high = _levels(v) if np.ptp(v) > 0 else (v[0], v[0])
-        if not low < threshold < high:
-            raise MeasurementError(f"gate {index}: threshold {threshold:g} V outside its swing {low:g} to {high:g} V")
+        for threshold in (window_threshold, gap_threshold):
+            if not low < threshold < high:
+                raise MeasurementError(
+                    f"gate {index}: threshold {threshold:g} V outside its swing {low:g} to {high:g} V")
 
         edges = {}
-        for name, level in (("on", threshold), ("20", low + 0.2 * (high - low)), ("80", low + 0.8 * (high - low))):
+        levels = (("window", window_threshold), ("gap", gap_threshold),
+                  ("20", low + 0.2 * (high - low)), ("80", low + 0.8 * (high - low)))
+        for name, level in levels:
             rises, falls = crossings(t, v, level, span)
             if len(rises) != periods:
                 raise MeasurementError(f"gate {index}: {len(rises)} pulses at {level:g} V in {periods} LO periods")
             edges[name] = _pulses(rises, falls, span)
-        pulses.append(edges["on"])
+        windows.append(edges["window"][1] - edges["window"][0])
+        gap_pulses.append(edges["gap"])
 
         rise_times.append(((edges["80"][0][:, None] - edges["20"][0][None, :]) % span).min(axis=1))
         fall_times.append(((edges["20"][1][None, :] - edges["80"][1][:, None]) % span).min(axis=1))
 
-    windows = [falls - rises for rises, falls in pulses]
     gaps = []
     period = 1 / f_lo
     for index in range(4):
-        rises, falls = pulses[index]
-        following = pulses[(index + 1) % 4][0]
+        rises, falls = gap_pulses[index]
+        following = gap_pulses[(index + 1) % 4][0]
         delay = ((following[None, :] - rises[:, None]) % span).min(axis=1)
         if np.any(delay > period / 2):
             raise MeasurementError(f"gate {(index + 1) % 4} does not rise within half a period after gate {index}")
@@ -113,6 +129,44 @@ def held_resistance(vg, g, v_on):
     if conductance <= 0:
         raise MeasurementError(f"switch does not conduct at {v_on:g} V")
     return 1 / conductance
+
+
+def gate_for_resistance(vg, g, resistance):
+    """Gate voltage from which a switch stays at or below resistance, read from its table of
+    conductance against gate voltage, linear in conductance between the two points around it."""
+    vg, g = _table(vg, g)
+    if not (np.all(np.isfinite(vg)) and np.all(np.isfinite(g))):
+        raise MeasurementError("conductance table holds a value that is not finite")
+    target = 1 / resistance
+    if g[-1] < target:
+        raise MeasurementError(f"switch never reaches {resistance:g} ohm up to {vg[-1]:g} V")
+    short = np.flatnonzero(g < target)
+    if short.size == 0:
+        raise MeasurementError(f"switch is at or below {resistance:g} ohm already at {vg[0]:g} V")
+    k = short[-1]
+    return float(vg[k] + (target - g[k]) * (vg[k + 1] - vg[k]) / (g[k + 1] - g[k]))
+
+
+def switch_thresholds(vg, g):
+    """V_on, where the switch passes R_a, and V_off, where it passes OFF_RATIO R_a."""
+    return gate_for_resistance(vg, g, R_A), gate_for_resistance(vg, g, OFF_RATIO * R_A)
+
+
+def quad_thresholds(directory):
+    """Each quad's (v_on, v_off) from the sweep of its replica switch, thr_a.dat and thr_b.dat."""
+    thresholds = {}
+    for quad in "ab":
+        table = read_wrdata(Path(directory) / f"thr_{quad}.dat", ["vg", "g"])
+        thresholds[quad] = switch_thresholds(table["vg"], table["g"])
+    return thresholds
+
+
+def threshold_figures(thresholds):
+    figures = {}
+    for quad, (v_on, v_off) in thresholds.items():
+        figures[f"v_on_{quad}"] = v_on
+        figures[f"v_off_{quad}"] = v_off
+    return figures
 
 
 def _cyclic_charge(t, i, span):
@@ -174,21 +228,23 @@ def input_capacitance(time, source, current, f_lo):
 
 
 def quad_timing_figures(time, quads, f_lo):
-    """Window, gap and edge figures in ps of each quad, from {quad: (gates, threshold)}."""
+    """Window, gap and edge figures in ps of each quad, from {quad: (gates, v_on, v_off)}: the
+    windows at v_on, the gaps at v_off."""
     figures = {}
-    for quad, (gates, threshold) in quads.items():
-        timing = lo_timing(time, gates, threshold, f_lo)
+    for quad, (gates, v_on, v_off) in quads.items():
+        timing = lo_timing(time, gates, v_on, v_off, f_lo)
         for name in ("window_min", "window_max", "gap_min", "edge_max"):
             kind, extreme = name.split("_")
             figures[f"{kind}_{quad}_{extreme}_ps"] = 1e12 * timing[name]
     return figures
 
 
-def lo_timing_figures(time, gates_a, gates_b, threshold_a, threshold_b, sources, currents, f_lo):
-    """Windows, gaps and edges of both quads in ps, and each LO input's capacitance in fF."""
+def lo_timing_figures(time, gates_a, gates_b, thresholds_a, thresholds_b, sources, currents, f_lo):
+    """Windows, gaps and edges of both quads in ps, each at its (v_on, v_off), and each LO input's
+    capacitance in fF."""
     if len(sources) != 4 or len(currents) != 4:
         raise MeasurementError(f"{len(sources)} clock sources and {len(currents)} currents, expected 4 each")
-    figures = quad_timing_figures(time, {"a": (gates_a, threshold_a), "b": (gates_b, threshold_b)}, f_lo)
+    figures = quad_timing_figures(time, {"a": (gates_a, *thresholds_a), "b": (gates_b, *thresholds_b)}, f_lo)
     figures["edge_max_ps"] = max(figures[f"edge_{quad}_max_ps"] for quad in "ab")
     figures["gap_min_ps"] = min(figures[f"gap_{quad}_min_ps"] for quad in "ab")
     # adjacent phases of neither quad conduct together

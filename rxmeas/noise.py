@@ -46,18 +46,22 @@ def device_densities(columns, frequency):
     return densities
 
 
-def held_switch_noise(densities, held, ratio):
+def held_switch_noise(densities, held, ratios):
     """Replace each held-on switch's noise by that of its series reference resistor.
 
     The kit's thick-oxide switch models can give a fully-on device negative channel noise
     (nan in the plot, or too little). A held switch is in series with a reference resistor of
     ratio times its held resistance, so its thermal noise is the reference's divided by ratio.
-    held maps a device name substring to the reference resistor's name substring. A switch
-    drawn as several devices (the fingers of an extracted layout) is a tuple of substrings,
-    each naming one of them; their noise together is replaced.
+    held maps a device name substring to the reference resistor's name substring, and ratios
+    maps that reference to its ratio. A switch drawn as several devices (the fingers of an
+    extracted layout) is a tuple of substrings, each naming one of them; their noise together
+    is replaced.
     """
     result = dict(densities)
     for switch_texts, reference_text in held.items():
+        ratio = ratios.get(reference_text)
+        if ratio is None or not ratio > 0:
+            raise MeasurementError(f"reference {reference_text} has no positive resistance ratio")
         if isinstance(switch_texts, str):
             switch_texts = (switch_texts,)
         switches = []
@@ -112,6 +116,28 @@ def held_noise(densities, source, switch=(), m1=(), m2=()):
         if groups[group]:
             result[f"share_{group}"] = sum(power[name] for name in members[group]) / total
     return result
+
+
+def node_shares(densities, references, r_sw, r_a=R_A):
+    """Share of the bench source's noise at the output that enters through each node.
+
+    references maps a node to its series resistor's name substring and value. The resistor's
+    noise gives the node's own power transfer |H|^2, and the node's source is 4 (r_a + r_sw)."""
+    weights = {}
+    for node, (text, ohms) in references.items():
+        found = [name for name in densities if text.lower() in name.lower()]
+        if len(found) != 1:
+            raise MeasurementError(f"{text} must name one device, not {len(found)}")
+        if not ohms > 0 or not r_sw.get(node, -1) >= 0:
+            raise MeasurementError(f"node {node}: resistor of {ohms:g} ohm or no switch resistance")
+        transfer = densities[found[0]] ** 2 / ohms
+        if not math.isfinite(transfer):
+            raise MeasurementError(f"{found[0]} has no finite noise")
+        weights[node] = transfer * (r_a + r_sw[node])
+    total = sum(weights.values())
+    if total <= 0:
+        raise MeasurementError("no node passes the source's noise")
+    return {node: weight / total for node, weight in weights.items()}
 
 
 def balun_factor(loss, temp_c):

@@ -3,18 +3,19 @@ import sys
 
 from rxmeas import MeasurementError
 from rxmeas.files import environment, print_figures, read_scalars, read_wrdata, run_directory
-from rxmeas.lo import effective_resistance, held_resistance, lo_timing_figures, quad_timing_figures
-from rxmeas.noise import device_densities, dsb_nf_db, held_noise, held_switch_noise
+from rxmeas.lo import (held_resistance, lo_timing_figures, quad_thresholds,
+                       quad_timing_figures, threshold_figures)
+from rxmeas.noise import device_densities, dsb_nf_db, held_noise, held_switch_noise, node_shares
 from rxmeas.netlist import read_subckt, transistors
 from rxmeas.transient import (admittance, available_power_dbm, compression, constant, conversion_gain,
                               dc_drift, lo_stop, power, reflection, window)
 
 RX_COLUMNS = ["time", "port", "ref", "out_ip", "out_in", "out_qp", "out_qn", "s1", "s2", "is1", "is2",
               "ga0", "ga1", "ga2", "ga3", "gb0", "gb1", "gb2", "gb3", "idd", "iddlo",
-              "x1", "x2", "y1", "z", "vb2", "vbp", "emf", "tha", "thb", "vdd"]
+              "x1", "x2", "y1", "z", "vb2", "vbp", "emf", "vdd"]
 OUTPUT_COLUMNS = ["time", "out_ip", "out_in", "out_qp", "out_qn", "x1", "x2", "y1", "z", "vb2", "vbp", "emf"]
 LO_TIMING_COLUMNS = ["time", "ga0", "ga1", "ga2", "ga3", "gb0", "gb1", "gb2", "gb3",
-                     "c0", "c1", "c2", "c3", "i0", "i1", "i2", "i3", "iddlo", "tha", "thb", "vdd"]
+                     "c0", "c1", "c2", "c3", "i0", "i1", "i2", "i3", "iddlo", "vdd"]
 LO_STOP_COLUMNS = ["time", "ga0", "ga1", "ga2", "ga3", "gb0", "gb1", "gb2", "gb3", "rail", "rail_lo",
                    "vdd", "tread", "tstop"]
 
@@ -28,9 +29,8 @@ SOURCE = ["rnsrc"]
 SWITCH = ["xdut.xcore.xquad_a.", "xdut.xquad_b.", "rext_"]
 M1 = ["xdut.xcore.xa1_0.xm1n.", "xdut.xcore.xa1_0.xm1p."]
 M2 = ["xdut.xcore.xa2_0.xm2."]
-# each held-on switch and its series resistor rext, three held switch resistances
+# each held-on switch and its series resistor rext, whose ratio to it the bench prints
 HELD_SWITCHES = {"xdut.xcore.xquad_a.xms0.": "rext_a", "xdut.xquad_b.xms0.": "rext_b"}
-HELD_RATIO = 3
 
 # the drawn core is one flat extracted netlist, so its devices are found by their nets
 CORE = "xdut.xcore."
@@ -60,8 +60,9 @@ def rx(arguments):
         figures[f"y_{half}_im_ms"] = 1e3 * y.imag
     figures.update(power(time, data["vdd"], data["idd"], data["iddlo"], [f_lo, f_if]))
 
-    quads = {quad: ([data[f"g{quad}{phase}"] for phase in range(4)], constant(data, f"th{quad}"))
-             for quad in "ab"}
+    thresholds = quad_thresholds(directory)
+    figures.update(threshold_figures(thresholds))
+    quads = {quad: ([data[f"g{quad}{phase}"] for phase in range(4)], *thresholds[quad]) for quad in "ab"}
     figures.update(quad_timing_figures(time, quads, f_lo))
 
     figures.update(dc_drift([data], DRIFT_LEVELS, drift_tones(f_lo, f_if)))
@@ -120,21 +121,20 @@ def drawn_core_groups(cells):
 
 def nf(arguments):
     directory = run_directory()
-    f_lo = environment("SIGNOFF_F_LO")
     f_if = environment("SIGNOFF_F_IF")
     temp_c = environment("SIGNOFF_TEMP")
     noise = read_wrdata(directory / "nf_noise.dat", ["frequency"], allow_nan=True)
-    gates = read_wrdata(directory / "gates.dat", ["time", "ga0", "gb0"])
-    scalars = read_scalars(directory / "run.log", ["balun_loss_db", "von_a", "von_b"])
+    scalars = read_scalars(directory / "run.log", ["balun_loss_db", "von_a", "von_b", "rsw_eff_a", "rsw_eff_b",
+                                                   "held_ratio_a", "held_ratio_b"])
 
     tables = {quad: read_wrdata(directory / f"gtab_{quad}.dat", ["vg", "g"]) for quad in "ab"}
     figures = {}
     for quad, table in tables.items():
         figures[f"rsw_held_{quad}"] = held_resistance(table["vg"], table["g"], scalars[f"von_{quad}"])
-    for quad, table in tables.items():
-        figures[f"rsw_eff_{quad}"] = effective_resistance(
-            gates["time"], gates[f"g{quad}0"], table["vg"], table["g"], 1 / f_lo)
-    figures["rsw_eff"] = (figures["rsw_eff_a"] + figures["rsw_eff_b"]) / 2
+    for quad in "ab":
+        figures[f"rsw_eff_{quad}"] = scalars[f"rsw_eff_{quad}"]
+        if not figures[f"rsw_eff_{quad}"] > 0:
+            raise MeasurementError(f"rsw_eff_{quad} = {figures[f'rsw_eff_{quad}']:g} is not a resistance")
 
     groups = {"switch": arguments.switch, "m1": arguments.m1, "m2": arguments.m2}
     held_switches = dict(HELD_SWITCHES)
@@ -145,7 +145,16 @@ def nf(arguments):
         held_switches = {key: value for key, value in held_switches.items() if not key.startswith(CORE)}
         held_switches[drawn["held"]] = "rext_a"
 
-    densities = held_switch_noise(device_densities(noise, f_if), held_switches, HELD_RATIO)
+    ratios = {f"rext_{quad}": scalars[f"held_ratio_{quad}"] for quad in "ab"}
+    densities = held_switch_noise(device_densities(noise, f_if), held_switches, ratios)
+
+    # each node's source is 4 (r_a + r_sw) of its own quad, so the mapping takes each quad's
+    # resistance in the share of the source's noise that enters through its node
+    references = {quad: (f"rext_{quad}", ratios[f"rext_{quad}"] * figures[f"rsw_held_{quad}"]) for quad in "ab"}
+    shares = node_shares(densities, references, {quad: figures[f"rsw_eff_{quad}"] for quad in "ab"})
+    figures["share_node_a"] = shares["a"]
+    figures["rsw_eff"] = sum(shares[quad] * figures[f"rsw_eff_{quad}"] for quad in "ab")
+
     held = held_noise(densities, arguments.source, groups["switch"], groups["m1"], groups["m2"])
     if scalars["balun_loss_db"] < 0:
         raise MeasurementError(f"balun_loss_db = {scalars['balun_loss_db']:g} is negative")
@@ -169,10 +178,12 @@ def lo_timing_bench(arguments):
     f_lo = environment("SIGNOFF_F_LO")
     data = read_wrdata(directory / "lo_timing.dat", LO_TIMING_COLUMNS)
     time = data["time"]
-    figures = lo_timing_figures(
+    thresholds = quad_thresholds(directory)
+    figures = threshold_figures(thresholds)
+    figures.update(lo_timing_figures(
         time, [data[f"ga{phase}"] for phase in range(4)], [data[f"gb{phase}"] for phase in range(4)],
-        constant(data, "tha"), constant(data, "thb"),
-        [data[f"c{phase}"] for phase in range(4)], [data[f"i{phase}"] for phase in range(4)], f_lo)
+        thresholds["a"], thresholds["b"],
+        [data[f"c{phase}"] for phase in range(4)], [data[f"i{phase}"] for phase in range(4)], f_lo))
     count = window(time, [f_lo])
     supply = constant(data, "vdd")
     figures["power_lo_mw"] = 1e3 * supply * float(data["iddlo"][:count].mean())

@@ -7,7 +7,7 @@ from conftest import CASES, run_ngspice
 from rxmeas import MeasurementError
 from rxmeas.files import read_wrdata
 from rxmeas.noise import (balun_factor, device_densities, dsb_nf_db, dsb_noise_factor, held_noise,
-                          held_switch_noise)
+                          held_switch_noise, node_shares)
 
 PAD_LOSS = 10 ** 0.6
 
@@ -137,18 +137,47 @@ HELD = {"m.xquad_a.xms0.n": math.nan, "m.xquad_a.xms1.n": 1e-12, "rext_a": 6e-9,
 
 
 def test_held_switch_takes_reference_noise():
-    result = held_switch_noise(HELD, {"xquad_a.xms0.": "rext_a", "xquad_b.xms0.": "rext_b"}, 3)
+    result = held_switch_noise(HELD, {"xquad_a.xms0.": "rext_a", "xquad_b.xms0.": "rext_b"},
+                               {"rext_a": 3, "rext_b": 2})
     assert result["m.xquad_a.xms0.n"] == pytest.approx(6e-9 / math.sqrt(3))
-    assert result["m.xquad_b.xms0.n"] == pytest.approx(3e-9 / math.sqrt(3))
+    assert result["m.xquad_b.xms0.n"] == pytest.approx(3e-9 / math.sqrt(2))
     assert result["m.xquad_a.xms1.n"] == 1e-12
     assert result["rbench"] == 5e-9
 
 
 def test_nan_outside_held_switches_fails():
     with pytest.raises(MeasurementError, match="xquad_a.xms0"):
-        held_switch_noise(HELD, {"xquad_b.xms0.": "rext_b"}, 3)
+        held_switch_noise(HELD, {"xquad_b.xms0.": "rext_b"}, {"rext_b": 3})
 
 
 def test_held_switch_reference_must_exist():
     with pytest.raises(MeasurementError, match="rext_c"):
-        held_switch_noise(HELD, {"xquad_a.xms0.": "rext_c"}, 3)
+        held_switch_noise(HELD, {"xquad_a.xms0.": "rext_c"}, {"rext_c": 3})
+
+
+def test_held_switch_needs_its_ratio():
+    with pytest.raises(MeasurementError, match="rext_b"):
+        held_switch_noise(HELD, {"xquad_a.xms0.": "rext_a", "xquad_b.xms0.": "rext_b"}, {"rext_a": 3})
+    with pytest.raises(MeasurementError, match="rext_a"):
+        held_switch_noise(HELD, {"xquad_a.xms0.": "rext_a"}, {"rext_a": 0})
+
+
+def test_node_shares_known_answer():
+    # node a: 6 nV over 300 ohm, node b: 3 nV over 100 ohm; sources 4 (225 + 40) and 4 (225 + 20)
+    densities = {"rext_a": 6e-9, "rext_b": 3e-9, "rbench": 1e-9}
+    shares = node_shares(densities, {"a": ("rext_a", 300), "b": ("rext_b", 100)}, {"a": 40, "b": 20})
+    weight_a, weight_b = 36 / 300 * 265, 9 / 100 * 245
+    assert shares["a"] == pytest.approx(weight_a / (weight_a + weight_b))
+    assert shares["b"] == pytest.approx(weight_b / (weight_a + weight_b))
+    swapped = node_shares(densities, {"a": ("rext_b", 100), "b": ("rext_a", 300)}, {"a": 20, "b": 40})
+    assert swapped["a"] == pytest.approx(shares["b"])
+
+
+def test_node_shares_bad_inputs():
+    densities = {"rext_a": 6e-9, "rext_b": math.nan}
+    with pytest.raises(MeasurementError, match="rext_c"):
+        node_shares(densities, {"a": ("rext_c", 300)}, {"a": 40})
+    with pytest.raises(MeasurementError, match="no finite"):
+        node_shares(densities, {"b": ("rext_b", 300)}, {"b": 40})
+    with pytest.raises(MeasurementError, match="switch resistance"):
+        node_shares(densities, {"a": ("rext_a", 300)}, {})

@@ -36,6 +36,13 @@ def levels(time, drifts):
     return {name: 0.6 + 2e-3 * drift * time / span + ripple for name, drift in drifts.items()}
 
 
+def switch_table(v_on, v_off):
+    """Conductance against gate voltage of a switch that passes 225 ohm at v_on and 900 ohm at v_off."""
+    threshold = (4 * v_off - v_on) / 3
+    vg = np.arange(0, 1.805, 0.01)
+    return {"vg": vg, "g": np.clip(vg - threshold, 0, None) / (225 * (v_on - threshold))}
+
+
 @pytest.fixture
 def rx_dir(tmp_path):
     time = np.arange(0, 10e-9 + 2.5 * PS, 5 * PS)
@@ -55,9 +62,10 @@ def rx_dir(tmp_path):
         data[f"gb{phase}"] = trapezoid(time, 1e-9, delay, 20 * PS, 180 * PS, 40 * PS)
     data.update({"idd": np.full(time.size, 1e-3), "iddlo": 9e-3 + cosine(time, 5e-3, 0.0, F_LO)})
     data.update(levels(time, DRIFTS))
-    data.update({"emf": data.pop("emf"), "tha": np.full(time.size, 0.9), "thb": np.full(time.size, 0.6),
-                 "vdd": np.full(time.size, 1.8)})
+    data.update({"emf": data.pop("emf"), "vdd": np.full(time.size, 1.8)})
     write_wrdata(tmp_path / "rx.dat", data)
+    write_wrdata(tmp_path / "thr_a.dat", switch_table(0.9, 0.45))
+    write_wrdata(tmp_path / "thr_b.dat", switch_table(0.6, 0.36))
     return tmp_path
 
 
@@ -66,9 +74,9 @@ def test_rx(rx_dir):
     expected = {
         "cg_i_db": 22.0, "cg_q_db": 21.0, "cg_db": 21.0, "iq_phase_deg": 90.0, "s11_db": -9.5424,
         "y_s1_re_ms": 2.0, "y_s1_im_ms": -1.5, "y_s2_re_ms": 3.0, "y_s2_im_ms": 0.5,
-        "power_mw": 18.0, "power_lo_share": 0.9,
-        "window_a_min_ps": 230.0, "window_a_max_ps": 230.0, "gap_a_min_ps": 20.0, "edge_a_max_ps": 24.0,
-        "window_b_min_ps": 220.0, "window_b_max_ps": 220.0, "gap_b_min_ps": 30.0, "edge_b_max_ps": 24.0,
+        "power_mw": 18.0, "power_lo_share": 0.9, "v_on_a": 0.9, "v_off_a": 0.45, "v_on_b": 0.6, "v_off_b": 0.36,
+        "window_a_min_ps": 230.0, "window_a_max_ps": 230.0, "gap_a_min_ps": 5.0, "edge_a_max_ps": 24.0,
+        "window_b_min_ps": 220.0, "window_b_max_ps": 220.0, "gap_b_min_ps": 22.0, "edge_b_max_ps": 24.0,
         "drift_vb2_mv": 0.5, "drift_vbp_mv": -0.8, "drift_x1_mv": 0.2, "drift_x2_mv": -0.1, "drift_y1_mv": 0.0,
         "drift_z_mv": 1.5, "dc_drift_mv": 1.5,
     }
@@ -97,7 +105,28 @@ def test_rx_with_short_row_fails(rx_dir):
     path.write_text("\n".join(lines) + "\n")
     result = run_post("rx", rx_dir, ENVIRONMENT)
     assert result.returncode != 0
-    assert "rx.dat:101: 30 values for 31 columns" in result.stderr
+    assert "rx.dat:101: 28 values for 29 columns" in result.stderr
+    assert result.stdout == ""
+
+
+def test_rx_reads_each_quad_at_its_own_thresholds(rx_dir):
+    # quad A's window at 50% of the swing and its gap at 25%, quad B's at 33% and 20%;
+    # with the tables swapped each quad is read at the other's levels
+    (rx_dir / "thr_a.dat").rename(rx_dir / "thr_c.dat")
+    (rx_dir / "thr_b.dat").rename(rx_dir / "thr_a.dat")
+    (rx_dir / "thr_c.dat").rename(rx_dir / "thr_b.dat")
+    result = figures(run_post("rx", rx_dir, ENVIRONMENT))
+    assert result["window_a_min_ps"] == pytest.approx(240.0, abs=2e-4)
+    assert result["gap_a_min_ps"] == pytest.approx(2.0, abs=2e-4)
+    assert result["window_b_min_ps"] == pytest.approx(210.0, abs=2e-4)
+    assert result["gap_b_min_ps"] == pytest.approx(25.0, abs=2e-4)
+
+
+def test_rx_without_a_threshold_table_fails(rx_dir):
+    (rx_dir / "thr_a.dat").unlink()
+    result = run_post("rx", rx_dir, ENVIRONMENT)
+    assert result.returncode != 0
+    assert "thr_a.dat" in result.stderr
     assert result.stdout == ""
 
 
@@ -273,7 +302,8 @@ def nf_dir(tmp_path):
     for quad, slope, threshold in (("a", 0.02, 0.6), ("b", 0.04, 0.4)):
         write_wrdata(tmp_path / f"gtab_{quad}.dat",
                      {"v-sweep": vg, "vg": vg, "g": slope * np.clip(vg - threshold, 0, None)})
-    (tmp_path / "run.log").write_text("balun_loss_db = 1.2\nvon_a = 1.8\nvon_b = 1.8\n")
+    (tmp_path / "run.log").write_text("balun_loss_db = 1.2\nvon_a = 1.8\nvon_b = 1.8\n"
+                                      "rsw_eff_a = 47.0\nrsw_eff_b = 21.0\nheld_ratio_a = 3\nheld_ratio_b = 3\n")
     (tmp_path / "cells.spice").write_text(SCHEMATIC_CORE)
     return tmp_path
 
@@ -281,15 +311,30 @@ def nf_dir(tmp_path):
 def test_nf(nf_dir):
     result = figures(run_post("nf", nf_dir, ENVIRONMENT))
 
-    # 24 mS and 56 mS at 1.8 V, averaged over 220 ps and 223.3 ps of the 1 ns period
-    rsw_eff_a = 1 / (4e-3 * 0.024 * 220)
-    rsw_eff_b = 1 / (4e-3 * 0.056 * (200 + 30 * 1.4 / 1.8))
-    expected = {"rsw_held_a": 1 / 0.024, "rsw_held_b": 1 / 0.056, "rsw_eff_a": rsw_eff_a, "rsw_eff_b": rsw_eff_b,
-                "rsw_eff": (rsw_eff_a + rsw_eff_b) / 2, "f_held": 1 + AMPLIFIER / SOURCE_SIDE,
-                "nf_db": dsb_nf_db(1 + AMPLIFIER / SOURCE_SIDE, 85, (rsw_eff_a + rsw_eff_b) / 2, 10 ** 0.12),
+    # held: 24 mS and 56 mS at 1.8 V; rext = 3 held resistances, whose noise powers are
+    # 1.08 and 1.92 (nV)^2/Hz, weighted by each node's source 4 (225 + rsw_eff)
+    weight_a = 1.08 / (3 / 0.024) * (225 + 47.0)
+    weight_b = 1.92 / (3 / 0.056) * (225 + 21.0)
+    share_a = weight_a / (weight_a + weight_b)
+    rsw_eff = share_a * 47.0 + (1 - share_a) * 21.0
+    expected = {"rsw_held_a": 1 / 0.024, "rsw_held_b": 1 / 0.056, "rsw_eff_a": 47.0, "rsw_eff_b": 21.0,
+                "share_node_a": share_a, "rsw_eff": rsw_eff, "f_held": 1 + AMPLIFIER / SOURCE_SIDE,
+                "nf_db": dsb_nf_db(1 + AMPLIFIER / SOURCE_SIDE, 85, rsw_eff, 10 ** 0.12),
                 "share_m1": 5 / 23, "share_m2": 4 / 23}
     assert list(result) == list(expected)
     assert result == pytest.approx(expected, rel=2e-4)
+    assert share_a == pytest.approx(0.2105, abs=1e-3)
+
+
+def test_nf_takes_each_quads_ratio(nf_dir):
+    # quad B's rext at 2 held resistances: its switch noise is 1.92 / 2, and its node weighs more
+    (nf_dir / "run.log").write_text("balun_loss_db = 1.2\nvon_a = 1.8\nvon_b = 1.8\n"
+                                    "rsw_eff_a = 47.0\nrsw_eff_b = 21.0\nheld_ratio_a = 3\nheld_ratio_b = 2\n")
+    result = figures(run_post("nf", nf_dir, ENVIRONMENT))
+    weight_a = 1.08 / (3 / 0.024) * (225 + 47.0)
+    weight_b = 1.92 / (2 / 0.056) * (225 + 21.0)
+    assert result["share_node_a"] == pytest.approx(weight_a / (weight_a + weight_b), rel=1e-4)
+    assert result["f_held"] == pytest.approx(1 + AMPLIFIER / (SOURCE_SIDE - 0.64 + 0.96), rel=1e-4)
 
 
 def test_nf_on_the_drawn_core(nf_dir):
@@ -328,6 +373,12 @@ def test_nf_bad_inputs_fail(nf_dir):
     result = run_post("nf", nf_dir, ENVIRONMENT)
     assert result.returncode != 0
     assert "von_b" in result.stderr
+
+    (nf_dir / "run.log").write_text("balun_loss_db = 1.2\nvon_a = 1.8\nvon_b = 1.8\n"
+                                    "rsw_eff_a = -47.0\nrsw_eff_b = 21.0\nheld_ratio_a = 3\nheld_ratio_b = 3\n")
+    result = run_post("nf", nf_dir, ENVIRONMENT)
+    assert result.returncode != 0
+    assert "rsw_eff_a" in result.stderr
 
     result = run_post("nf", nf_dir, {key: value for key, value in ENVIRONMENT.items() if key != "SIGNOFF_TEMP"})
     assert result.returncode != 0

@@ -1,6 +1,6 @@
 * held-phase noise of the front end: phase 0 held on through the real buffers,
 * a baseband bench source on both RF nodes, and replica switches for the
-* conductance tables; the same front end then runs its LO for the gate waveforms
+* conductance tables; the same front end first runs its LO for the gate waveforms
 
 .include $ROOT/netlist/rx_top.spice
 .include $ROOT/netlist/rx_frontend.spice
@@ -42,8 +42,8 @@ cl_in out_in 0 0.5p
 cl_qn out_qn 0 0.5p
 
 * bench source: a noisy resistor through an ideal centre-tapped 1:3:3 transformer,
-* 4 r_a at each end; rext adds three more held switch resistances, so each node sees
-* 4 (r_a + r_sw). Controlled sources stand in for coupled inductors, whose near-unity
+* 4 r_a at each end; rext tops the held switch up to four effective switch
+* resistances, so each node sees 4 (r_a + r_sw) with the r_sw that the NF mapping uses. Controlled sources stand in for coupled inductors, whose near-unity
 * coupling makes the transient below crawl. Both ends are DC-blocked, and quad B's DC
 * returns through lret as it does through the balun's centre tap.
 vnsrc nsrc 0 dc 0 ac 1
@@ -63,14 +63,15 @@ vsense_b td rfb 0
 lret rfb 0 1m
 iinj 0 xdut.xcore.x1_0 dc 0 ac 0
 
-* replica switches at the held nodes' DC levels, 1 mV across
-erep_a ra 0 xdut.xcore.x1_0 0 1
+* replica switches at the held nodes' DC levels, 1 mV across; vlev_a and vlev_b are
+* set to X1 and X2 after the operating point, and stay there while the gates run
+vlev_a ra 0 dc 0
 vrep_ad rad_s ra 1m
 vrep_a_i rad_s ra_x 0
 egate_a rga_e 0 xdut.xcore.ga0 0 1
 vgate_a rga rga_e 0
 xrep_a ra rga 0 0 0 ra_x ra ra ra 0 switch_quad_a
-erep_b rb 0 xdut.x2_0 0 1
+vlev_b rb 0 dc 0
 vrep_bd rbd_s rb 1m
 vrep_b_i rbd_s rb_x 0
 egate_b rgb_e 0 xdut.gb0 0 1
@@ -90,6 +91,46 @@ set wr_vecnames
 set wr_singlescale
 option numdgt=7
 
+* replicas at the held levels
+op
+let x1_lvl = v(xdut.xcore.x1_0)
+let x2_lvl = v(xdut.x2_0)
+alter vlev_a dc = $&x1_lvl
+alter vlev_b dc = $&x2_lvl
+
+* effective switch resistances first: the replicas' mean conductance over whole LO
+* periods, 1/(4 mean g), with their gates on the running waveforms of phase 0
+let t_edge_v = 20p
+let t_width = t_lo_v / 4 - t_edge_v
+let t_d1 = t_lo_v / 4
+let t_d2 = t_lo_v / 2
+let t_d3 = 3 * t_lo_v / 4
+alter @vclk0[pulse] = [ 0 $&vdd_v 0 $&t_edge_v $&t_edge_v $&t_width $&t_lo_v ]
+alter @vclk1[pulse] = [ 0 $&vdd_v $&t_d1 $&t_edge_v $&t_edge_v $&t_width $&t_lo_v ]
+alter @vclk2[pulse] = [ 0 $&vdd_v $&t_d2 $&t_edge_v $&t_edge_v $&t_width $&t_lo_v ]
+alter @vclk3[pulse] = [ 0 $&vdd_v $&t_d3 $&t_edge_v $&t_edge_v $&t_width $&t_lo_v ]
+let t_start = 3 * t_lo_v
+let t_stop = 6 * t_lo_v
+tran $&t_step_v $&t_stop $&t_start $&t_step_v
+linearize v(xdut.xcore.ga0) v(xdut.gb0) i(vrep_a_i) i(vrep_b_i)
+let ga0 = v(xdut.xcore.ga0)
+let gb0 = v(xdut.gb0)
+wrdata gates.dat ga0 gb0
+let rsw_eff_a = 1m / (4 * mean(i(vrep_a_i)))
+let rsw_eff_b = 1m / (4 * mean(i(vrep_b_i)))
+echo "rsw_eff_a = $&rsw_eff_a"
+echo "rsw_eff_b = $&rsw_eff_b"
+set rsw_eff_a_s = "$&rsw_eff_a"
+set rsw_eff_b_s = "$&rsw_eff_b"
+
+* back to the held circuit: reset undoes the clock alters
+reset
+op
+let x1_lvl = v(xdut.xcore.x1_0)
+let x2_lvl = v(xdut.x2_0)
+alter vlev_a dc = $&x1_lvl
+alter vlev_b dc = $&x2_lvl
+
 * held state and held switch resistances
 op
 let rsw_held_a = 1m / i(vrep_a_i)
@@ -107,12 +148,20 @@ echo "x1_dc = $&x1_dc"
 echo "x2_dc = $&x2_dc"
 echo "y1_dc = $&y1_dc"
 echo "z_dc = $&z_dc"
-let rext_a_v = 3 * rsw_held_a
-let rext_b_v = 3 * rsw_held_b
+
+* rext brings each node's source to 4 (r_a + rsw_eff) with the held switch in series
+let rext_a_v = 4 * $rsw_eff_a_s - rsw_held_a
+let rext_b_v = 4 * $rsw_eff_b_s - rsw_held_b
+let held_ratio_a = rext_a_v / rsw_held_a
+let held_ratio_b = rext_b_v / rsw_held_b
+echo "held_ratio_a = $&held_ratio_a"
+echo "held_ratio_b = $&held_ratio_b"
 set rext_a_s = "$&rext_a_v"
 set rext_b_s = "$&rext_b_v"
 alter rext_a $rext_a_s
 alter rext_b $rext_b_s
+echo "rext_a = $rext_a_s"
+echo "rext_b = $rext_b_s"
 
 * conductance tables of one switch of each quad against its gate voltage
 dc vgate_a -2.2 0.4 0.02
@@ -145,24 +194,5 @@ alter @iinj[acmag] = 0
 alter @vbal[acmag] = 0
 noise v(out_ip) vnsrc lin 1 $&f_if_v $&f_if_v 1
 wrdata nf_noise.dat all
-
-* gate waveforms with the LO running, three whole periods after three;
-* run last, because the analyses after a transient here lose the small-signal path
-let t_edge_v = 20p
-let t_width = t_lo_v / 4 - t_edge_v
-let t_d1 = t_lo_v / 4
-let t_d2 = t_lo_v / 2
-let t_d3 = 3 * t_lo_v / 4
-alter @vclk0[pulse] = [ 0 $&vdd_v 0 $&t_edge_v $&t_edge_v $&t_width $&t_lo_v ]
-alter @vclk1[pulse] = [ 0 $&vdd_v $&t_d1 $&t_edge_v $&t_edge_v $&t_width $&t_lo_v ]
-alter @vclk2[pulse] = [ 0 $&vdd_v $&t_d2 $&t_edge_v $&t_edge_v $&t_width $&t_lo_v ]
-alter @vclk3[pulse] = [ 0 $&vdd_v $&t_d3 $&t_edge_v $&t_edge_v $&t_width $&t_lo_v ]
-let t_start = 3 * t_lo_v
-let t_stop = 6 * t_lo_v
-tran $&t_step_v $&t_stop $&t_start $&t_step_v
-linearize v(xdut.xcore.ga0) v(xdut.gb0)
-let ga0 = v(xdut.xcore.ga0)
-let gb0 = v(xdut.gb0)
-wrdata gates.dat ga0 gb0
 .endc
 .end

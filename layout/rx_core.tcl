@@ -193,10 +193,10 @@ proc gate {inst side x} {
     error "no gate contact on the $side of $inst"
 }
 
-# switch gates, contacted at both ends: a metal1 strap over each row of contacts and
-# one metal3 line over the device that takes both rows; returns the metal2 pad of the
-# inner row's via1, from which the line rises
-proc switch_gate {inst inner x} {
+# switch gates, contacted at both ends: a metal1 strap widened outwards over each row of
+# contacts, and one metal3 line of width w over the device that takes both rows through
+# via arrays; returns the metal2 pad of the inner row, from which the line rises
+proc switch_gate {inst inner x w} {
     set pads [shapes $inst polycont]
     set col0 [lindex [columns $inst] 0]
     set cy [expr {([lindex $col0 1] + [lindex $col0 3]) / 2}]
@@ -208,21 +208,18 @@ proc switch_gate {inst inner x} {
         set px1 [expr {[lindex [lsort -real -index 0 $sel] 0 0] - 0.06}]
         set px2 [expr {[lindex [lsort -real -index 2 $sel] end 2] + 0.06}]
         set py($s) [expr {([lindex $sel 0 1] + [lindex $sel 0 3]) / 2}]
-        rect m1 $px1 [expr {$py($s) - 0.115}] $px2 [expr {$py($s) + 0.115}]
+        set near [expr {$py($s) - 0.115 * $s}]
+        set far [expr {$py($s) + 0.32 * $s}]
+        rect m1 $px1 $near $px2 $far
+        set a [expr {$x - $w / 2 - 0.1}]
+        set b [expr {$x + $w / 2 + 0.1}]
+        rect m2 $a $near $b $far
+        vias 1 [expr {$a + 0.06}] [expr {$py($s) - 0.03 * $s}] [expr {$b - 0.06}] [expr {$py($s) + 0.235 * $s}]
+        vias 2 [expr {$x - $w / 2 + 0.05}] [expr {$py($s) + 0.03 * $s}] [expr {$x + $w / 2 - 0.05}] [expr {$py($s) + 0.33 * $s}]
     }
     set s [expr {$inner eq "top" ? 1 : -1}]
-    set yv [expr {$py($s) + $s * 0.335}]
-    rect m1 [expr {$x - 0.33}] [expr {$py($s) - 0.115 * $s}] [expr {$x + 0.33}] [expr {$yv + 0.13 * $s}]
-    via 1 $x $yv 0.15
-    rect m2 [expr {$x - 0.33}] [expr {$yv - 0.25}] [expr {$x + 0.33}] [expr {$yv + 0.25}]
-
-    # the outer row's vias sit a little outside the row, clear of the band
-    set outer [expr {$py([expr {-$s}]) - $s * 0.12}]
-    rect m1 [expr {$x - 0.33}] [expr {$outer - 0.2}] [expr {$x + 0.33}] [expr {$outer + 0.2}]
-    via 1 $x $outer 0.15
-    via 2 $x $outer 0.11
-    rect m2 [expr {$x - 0.33}] [expr {$outer - 0.25}] [expr {$x + 0.33}] [expr {$outer + 0.25}]
-    vwire m3 $x $yv $outer 0.6
+    vwire m3 $x [expr {$py($s) + 0.45 * $s}] [expr {$py([expr {-$s}]) - 0.45 * $s}] $w
+    set yv [expr {$py($s) + 0.18 * $s}]
     return [list [expr {$x - 0.28}] [expr {$yv - 0.18}] [expr {$x + 0.28}] [expr {$yv + 0.18}]]
 }
 
@@ -260,7 +257,7 @@ proc res_ends {inst} {
 
 # from a metal2 shape, a stub at its centre height to x, via2, and a metal3 drop to y
 # (a wider line gets a row of vias at each end)
-proc hook {shape x y {w 0.4}} {
+proc hook {shape x y {w 0.4} {end 2}} {
     lassign $shape x1 y1 x2 y2
     set ym [expr {($y1 + $y2) / 2}]
     set h [expr {max(0.36, $y2 - $y1)}]
@@ -273,7 +270,7 @@ proc hook {shape x y {w 0.4}} {
     set d [expr {max(0.0, $w / 2 - 0.19)}]
     via 2 $x $ym $d
     vwire m3 $x $ym $y $w
-    via 2 $x $y $d
+    via $end $x $y $d [expr {$end == 3 ? max($d, 0.4) : $d}]
 }
 
 # from a metal1 shape, the same through via1
@@ -377,9 +374,9 @@ set quad_x1 [expr {[lindex $box(sw_t0) 0] - 3.0}]
 set quad_x2 [expr {[lindex $box(sw_t3) 2] + 1.0}]
 set sw_top [lindex $box(sw_t0) 3]
 foreach k $phases {
-    set bus_y(ga_$k) [expr {$sw_top + 1.2 + $k * 0.8}]; set bus_w(ga_$k) 0.4
+    set bus_y(ga_$k) [expr {$sw_top + 1.8 + $k * 2.4}]; set bus_w(ga_$k) 1.4; set bus_layer(ga_$k) m4
 }
-set y_shield [expr {$bus_y(ga_3) + 1.5}]
+set y_shield [expr {$bus_y(ga_3) + 1.8}]
 
 # lo_driver_a: one column per phase, pmos over nmos over the diode to the next
 # phase's input, with the input tracks between nmos and diode
@@ -521,7 +518,7 @@ set bus_y(dvss) [expr {[lindex $box(dn0) 1] - 2.4}];   set bus_w(dvss) 1.0
 set bus_y(vdd_lo) [expr {[lindex $box(dp0) 3] + 2.4}]; set bus_w(vdd_lo) 1.0
 
 proc link {shape name x {w 0.4}} {
-    hook $shape $x $::bus_y($name) $w
+    hook $shape $x $::bus_y($name) $w [expr {[info exists ::bus_layer($name)] ? 3 : 2}]
     tap $name $x
 }
 proc link1 {shape name x} {
@@ -542,6 +539,7 @@ proc ring_drop {inst side y} {
 
 # quad A: rf between the rows, baseband down to the trunks on metal4, gates up
 set rf_x1 1e9; set rf_x2 -1e9
+set gate_lines {}
 for {set i 0} {$i < 4} {incr i} {
     set ux $ux_col($i)
     set kt [lindex $order_top $i]
@@ -572,8 +570,11 @@ for {set i 0} {$i < 4} {incr i} {
     lappend trunk_taps($kb) [expr {$ux - 1.6}] [expr {$ux + 1.5}]
 
     # gates: contacted at both ends, reached from the rows' inner sides
-    link [switch_gate sw_t$i bottom [expr {$ux + 0.8}]] ga_$kt [expr {$ux + 0.8}] 0.6
-    link [switch_gate sw_b$i top [expr {$ux + 2.4}]] ga_$kb [expr {$ux + 2.4}] 0.6
+    set gx_top [expr {$ux + 0.8}]
+    set gx_bottom [expr {$ux + 2.4}]
+    lappend gate_lines $kt $gx_top $kb $gx_bottom
+    link [switch_gate sw_t$i bottom $gx_top 0.6] ga_$kt $gx_top 0.6
+    link [switch_gate sw_b$i top $gx_bottom 0.6] ga_$kb $gx_bottom 0.6
 }
 hwire m2 $rf_x1 $rf_x2 $quad_y 1.0
 pin rf_a m2 [expr {$rf_x1 + 0.3}] $quad_y
@@ -657,7 +658,15 @@ foreach side {left right} {
 set in_x1 1e9; set in_x2 -1e9
 foreach k $phases {
     set dx $drv_x($k)
-    set x_ga [expr {$dx + 2.0}]
+    set x_ga [expr {$dx + 2.3}]
+
+    # the gate line comes down past the buses of the later phases, which the switch lines
+    # of those phases come up to
+    foreach {j x} $gate_lines {
+        if {$j > $k && abs($x - $x_ga) < 1.2} {
+            error "the gate line of driver $k meets the switch line of phase $j"
+        }
+    }
     set x_in [expr {$dx - 1.5}]
     set x_next [expr {$dx - 3.5}]
     set next [expr {($k + 1) % 4}]
@@ -672,8 +681,8 @@ foreach k $phases {
     }
     tap dvss [lindex $n_vss 0]
     tap dvss [lindex $n_vss 2]
-    link $p_out ga_$k $x_ga 0.8
-    hook $n_out $x_ga [expr {([lindex $n_out 1] + [lindex $n_out 3]) / 2}] 0.8
+    link $p_out ga_$k $x_ga 1.2
+    hook $n_out $x_ga [expr {([lindex $n_out 1] + [lindex $n_out 3]) / 2}] 1.2
     link $p_vdd vdd_lo [expr {$dx + 5.0}]
     link $p_vdd vdd_lo [expr {$dx + 0.5}]
     link1 [ring_bottom dp$k] vdd_lo [expr {$dx - 5.0}]
@@ -753,9 +762,9 @@ foreach k $phases {
     rect m4 $dx1 [expr {$caps_top + 0.5}] $dx2 [expr {$trunk_y($k) + $trunk_w / 2}]
     vias 3 [expr {$dx1 + 0.1}] [expr {$trunk_y($k) - $trunk_w / 2 + 0.2}] [expr {$dx2 - 0.1}] [expr {$trunk_y($k) + $trunk_w / 2 - 0.2}]
     lappend trunk_taps($k) $dx1 $dx2
-    via 3 $dxv $bus_y(x1_$k) 0.0 0.1
-    via 2 $dxv $bus_y(x1_$k) 0.0 0.1
-    rect m3 [expr {$dxv - 0.3}] [expr {$bus_y(x1_$k) - 0.35}] [expr {$dxv + 0.3}] [expr {$bus_y(x1_$k) + 0.35}]
+    via 3 $dxv $bus_y(x1_$k) 0.3 0.1
+    via 2 $dxv $bus_y(x1_$k) 0.3 0.1
+    rect m3 [expr {$dxv - 0.6}] [expr {$bus_y(x1_$k) - 0.35}] [expr {$dxv + 0.6}] [expr {$bus_y(x1_$k) + 0.35}]
     tap x1_$k $dxv
     rect m3 $dx1 [expr {$caps_top - 1.0}] $dx2 [expr {$caps_top + 3.5}]
     vias 3 [expr {$dx1 + 0.1}] [expr {$caps_top + 0.7}] [expr {$dx2 - 0.1}] [expr {$caps_top + 3.3}]
@@ -817,7 +826,7 @@ foreach k $phases {
             set ix [lindex $ctr($inst) 0]
             link [band $inst even upper] $supply [expr {$ix1 - 0.3}]
             link [band $inst odd lower] y1_$k [expr {$ix2 + 0.3}]
-            link [gate $inst top $ix] x1_$k $ix
+            link [gate $inst top $ix] x1_$k $ix 0.8
             link1 [ring_bottom $inst] $supply $ix
         }
     }
@@ -844,7 +853,9 @@ foreach name {vdd vdd_low} {
 # buses
 foreach name [array names taps] {
     set xs [lsort -real $taps($name)]
-    hwire m2 [expr {[lindex $xs 0] - 0.4}] [expr {[lindex $xs end] + 0.4}] $bus_y($name) $bus_w($name)
+    set layer [expr {[info exists bus_layer($name)] ? $bus_layer($name) : "m2"}]
+    set end [expr {max(0.4, $bus_w($name) / 2)}]
+    hwire $layer [expr {[lindex $xs 0] - $end}] [expr {[lindex $xs end] + $end}] $bus_y($name) $bus_w($name)
 }
 foreach k $phases {
     set xs [lsort -real $out_bus($k)]
@@ -862,7 +873,7 @@ proc name_net {name layer x y} {
     label $name FreeSans 0.3 0 0 0 c $layer
 }
 foreach k $phases {
-    name_net ga$k metal2 [expr {[lindex [lsort -real $taps(ga_$k)] 0] - 0.2}] $bus_y(ga_$k)
+    name_net ga$k metal4 [expr {[lindex [lsort -real $taps(ga_$k)] 0] + 0.2}] $bus_y(ga_$k)
     name_net x1_$k metal3 [expr {[lindex [lsort -real $trunk_taps($k)] 0] + 0.5}] $trunk_y($k)
     name_net y1_$k metal2 [expr {[lindex [lsort -real $taps(y1_$k)] 0] - 0.2}] $bus_y(y1_$k)
 }

@@ -46,15 +46,15 @@ cwb0 b0 0 20f
 cwb1 b1 0 20f
 cwb2 b2 0 20f
 cwb3 b3 0 20f
-cwga0 ga0 0 50f
-cwga1 ga1 0 50f
-cwga2 ga2 0 50f
-cwga3 ga3 0 50f
+cwga0 ga0 0 54f
+cwga1 ga1 0 54f
+cwga2 ga2 0 54f
+cwga3 ga3 0 54f
 cwgb0 gb0 0 8f
 cwgb1 gb1 0 8f
 cwgb2 gb2 0 8f
 cwgb3 gb3 0 8f
-cwrfa rfa 0 85f
+cwrfa rfa 0 93f
 cwrfb rfb 0 20f
 
 * quad A at the A1 input level

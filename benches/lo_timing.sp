@@ -15,8 +15,8 @@ LO timing: the LO path alone, both switch quads with their loads, four-phase ben
 .param t_lo = {1 / f_lo}
 .param t_edge = 20p
 .csparam t_step_v = {t_lo / 800}
-.csparam t_start_v = {30 / f_lo}
-.csparam t_stop_v = {34 / f_lo}
+.csparam t_start_v = {16 / f_lo}
+.csparam t_stop_v = {20 / f_lo}
 .csparam vdd_v = {vdd}
 
 .include $ROOT/benches/lib/package.sp
@@ -61,21 +61,21 @@ rm2_1 x2_1 vss 500
 rm2_2 x2_2 vss 500
 rm2_3 x2_3 vss 500
 
-* estimated wire loads, as in rx_frontend and rx_top, and on the core's nodes as rx_core
-* carried them before it was drawn (its extraction does not reach leaf cells placed alone)
+* estimated wire loads, as in rx_frontend and rx_top, and on the core's nodes the wiring of
+* its drawing from its extraction, which does not reach leaf cells placed alone
 cw_li0 li0 vss 20f
 cw_li1 li1 vss 20f
 cw_li2 li2 vss 20f
 cw_li3 li3 vss 20f
-cw_ga0 ga0 vss 50f
-cw_ga1 ga1 vss 50f
-cw_ga2 ga2 vss 50f
-cw_ga3 ga3 vss 50f
+cw_ga0 ga0 vss 54f
+cw_ga1 ga1 vss 54f
+cw_ga2 ga2 vss 54f
+cw_ga3 ga3 vss 54f
 cw_gb0 gb0 vss 8f
 cw_gb1 gb1 vss 8f
 cw_gb2 gb2 vss 8f
 cw_gb3 gb3 vss 8f
-cw_rf rf_a vss 85f
+cw_rf rf_a vss 93f
 cw_rfa s1 vss 30f
 cw_cin_bottom s1 vss 68f
 cw_rfb s2 vss 20f
@@ -120,8 +120,8 @@ let vg = v(sweep_b_g)
 let g = i(vsweep_b_i) / 1m
 wrdata thr_b.dat vg g
 
-* thirty LO periods to settle (the package rings down with the load step of the start),
-* four whole periods read on a grid of T/800
+* sixteen LO periods to settle (the package rings down with the load step of the start;
+* thirty moved no window or gap by more than 0.2 ps), four whole periods read on a grid of T/800
 tran $&t_step_v $&t_stop_v $&t_start_v $&t_step_v
 
 linearize v(ga0) v(ga1) v(ga2) v(ga3) v(gb0) v(gb1) v(gb2) v(gb3)

@@ -139,6 +139,70 @@ Power over the limit with the drawn core
    rx bench, extracted core). The rx bench reads quad A's window on the
    extracted core 2 to 3 ps longer than the LO timing bench at tt.
 
+Windows read at a fraction of VDD hid conduction overlap
+   The LO rows read quad A's gates at 0.55 VDD and quad B's at 0.30 VDD. A DC
+   sweep of one quad A switch with drain and source at X1's level (0.866 V
+   at ff_hot) gives 192 ohm at a gate of 0.80 V and 885 ohm at 0.68 V, far
+   below 0.55 VDD (1.09 V there). Read again at 1.0 V and 0.8 V, the
+   lo_timing waveforms of ff_hot give gaps of -1.4 and -16 ps, so adjacent
+   switches conducted together where the rows read +5.2 ps. Each quad's
+   thresholds now come from a DC sweep of one of its switches at the node's
+   level of the corner (benches/lib/switch_sweep.sp): V_on where it passes
+   225 ohm, for the windows, and V_off where it passes 900 ohm, for the gaps
+   and the overlap row. The rx bench reads its windows the same way. The
+   crossing at ff, 85 C, 1.62 V is now a set of LO rows at ff_hot with the
+   supply at 1.62 V, rather than a note.
+
+Drivers cannot meet the switch thresholds at every corner
+   At the switch's own thresholds the present drivers miss (lo_timing, signoff
+   sim at the five corners and at ff_hot with 1.62 V, schematic LO path with
+   the first drawing's gate and rf wiring, 50 and 85 fF, as loads):
+
+   ==========  =============  ===========  ==========  =============  ===========  ==========
+   Condition   V_on, V_off A  Window A     Gap A       V_on, V_off B  Window B     Gap B
+               (V)            (ps)         (ps)        (V)            (ps)         (ps)
+   ==========  =============  ===========  ==========  =============  ===========  ==========
+   tt          0.858, 0.770   106.8        -12.4       0.700, 0.605   87.9         9.5
+   ss_cold     0.904, 0.830   85.0         7.1         0.753, 0.672   72.9         22.7
+   ss_hot      0.835, 0.723   96.2         -8.3        0.729, 0.612   73.4         20.3
+   ff_cold     0.882, 0.812   108.1        -10.6       0.672, 0.593   93.8         5.5
+   ff_hot      0.785, 0.680   119.8        -25.1       0.644, 0.531   96.4         1.1
+   ff_hot,     0.671, 0.566   123.7        -32.8       0.644, 0.531   91.5         3.6
+   1.62 V
+   ==========  =============  ===========  ==========  =============  ===========  ==========
+
+   Quad A's V_off lies at 0.51 of VDD at ss_cold and at 0.35 at ff_hot with
+   1.62 V, while every window ends on the next phase's rising edge, so
+   adjacent gates cross near mid-swing at every corner. The narrowing that
+   would pass each condition was worked out from the waveforms: 0 ps at
+   ss_cold (up to 4.6 ps of widening), 11 ps at ss_hot, 15 to 22 ps at tt and
+   28 to 35 ps at ff_hot, and for quad B a widening of 12 to 20 ps at ss_cold
+   against up to 11 ps of narrowing at ff_hot. The ranges do not overlap, and
+   every narrowing tied to a gate delay grows at the slow corners, the wrong
+   way. Three rounds were tried and none passed every condition:
+
+   * Sizes (lo_path and lo_timing, about twenty variants): a larger last
+     buffer stage, larger cut devices, a cut from the next gate to vss, three
+     and five shared stages, larger quad A drivers up to five times today's
+     with a behavioural buffer as a bound. The best left quad A 8.8 ps short
+     of a passing range with the five-fold driver, and every larger driver
+     loaded the shared stages and cost 2 to 5 mW.
+   * Break-before-make holds on lo_driver_a: a phase's gate held low by an
+     lvt device gated by the previous phase's gate. Window and gap A read
+     95.4 and -0.5 ps at tt, 76.5 and 16.4 ps at ss_cold and 105.8 and
+     -14.8 ps at ff_hot with 1.62 V, at 27.5 mW of LO power at tt against
+     25.9 mW. A strict interlock leaves the held gate's own rise to V_on
+     inside the gap, about 30 ps at ss_cold, so the window cannot reach 85 ps
+     there. A pull-up fed from the next phase's input and a decoded NAND
+     pre-driver were worse or cost about 4.7 mW.
+   * Quad B with an lvt hold gated by the previous phase's gate, which does
+     track its lvt switch: 83.0 ps at ss_cold and -1.0 ps of gap at ff_hot.
+
+   The drivers are left as they were and the LO rows that miss stand in the
+   pending list with these figures. A fix must place V_off at a steadier
+   fraction of the gate swing (quad A's baseband level or its switch device)
+   or make the edges much faster than the power allows.
+
 Baseband amplifiers and bias
 ----------------------------
 
@@ -561,65 +625,119 @@ so a change of W, nf or mult is one edit. The script stops with a message
 where a change no longer fits a slice.
 
 Four amplifier slices sit side by side, phases 0 and 180 on the left and 90
-and 270 on the right. Each slice holds its C_c and C_bb stacks at the bottom,
-R_b above them, then M2, M3 and its PMOS source. The A1 devices of each
-differential pair sit between the slices of that pair, with M1N and M1P each
-split in two halves in ABBA order between the two feedback resistors. Quad A
-is placed above them with lo_driver_a on top. Each switch is drawn as two
-halves in two rows, 0 1 2 3 over 3 2 1 0, with the rf line between the rows,
-so that all four phases share one centroid and every half has the same rf and
-gate wiring. The halves at the row ends see one neighbour, the others two.
+and 270 on the right, so that each A1 pair sits between its own two slices.
+Each slice holds its C_c block (2 by 2 units), R_b, M2, M3 and its PMOS
+source. Quad A sits above the A1 row, with lo_driver_a over it, and the C_bb
+units sit in two arrays on either side of the quad, two units of each phase
+in each, in the column orders 0 1 2 3 and 2 3 0 1, so that the two phases of a
+pair see the same wiring. Each switch is drawn as two halves in two rows,
+0 1 2 3 over 3 2 1 0, with the rf line between the rows, so that all four
+phases share one centroid. Each half-switch has its own metal4 strap with via
+arrays down to a 4.5 um metal3 trunk per phase, which drops on metal4 to the
+phase's C_c block and to its A1 input. The switch gates are contacted at both
+ends, each row of contacts under a metal1 strap joined by via arrays to a
+metal3 line over the device, and the ga buses run on metal4, 1.4 um wide.
 
-lo_driver_a is drawn as four columns, one per phase, above the gate buses of
-quad A. Each column holds the pull-up over the pull-down over the diode
-device (MD) that ties the phase's switch gate to the next phase's input. One
-vertical metal3 line per phase joins the pull-up and pull-down drains, the
-diode's gate and drain and the ga bus, so the diode adds no horizontal wire
-to the gate line. The diode sources reach the inputs through four metal2
-tracks between the pull-down and the diode row. Every track spans all four
-columns, so the input that phase 3 feeds at the far end (lo_in0) carries the
-same track as the other three, and the riser from a diode and the input line
-down to a track always add up to the same length.
+lo_driver_a is drawn as four columns, one per phase, above quad A. Each column
+holds the pull-up over the pull-down over the diode device (MD) that ties the
+phase's switch gate to the next phase's input, with the input tracks between
+the pull-down and the diode row. Every input track spans all four columns, so
+the four inputs carry the same wire. The drivers' rings and the diodes' rings
+are tied to the drivers' own ground, which reaches the vss pin on its own
+metal4 route over the C_bb array, and a grounded substrate tap strip lies
+between the drivers and the quad. Every other ring is tied to vss in metal:
+the switch rings through their side contacts to the C_bb bottom plates, and
+the rings of M2, M3 and the fast-settling switches to a vss line under the
+device row. The internal nets that the benches probe or that the merged
+extraction must keep by name (ga0 to ga3, x1_0 to x1_3, y1_0 to y1_3 and the
+M2 gates xa2_0_g to xa2_3_g) are labelled in the top cell.
 
-The figures below come from the sign-off run of the layout with the
-lo_driver_a diodes (``signoff run signoff/core.toml -j 2``, SIGNOFF PASS with
-6 checks passed, the quad_gate_swap fault caught by LVS) on the extracted
-layout. The capacitances come from the netlist of
-``signoff extract signoff/core.toml rx_core`` on the same layout.
+The figures below come from ``signoff run signoff/core.toml --only drawn``
+(DRC and LVS), the core bench at tt (``signoff sim signoff/core.toml core
+--corner tt``) and the core_wiring bench on the drawing as it now stands. The
+capacitances come from the netlist of ``signoff extract signoff/core.toml
+rx_core`` on the same drawing.
 
 =================================  ==========================
 Item                               Result
 =================================  ==========================
-Size                               294 x 273 um (80,321 um2)
+Size                               345.4 x 249.3 um (86,118 um2)
 DRC, KLayout deck and Magic        no violation
 LVS                                68 devices, 19 ports match
-Wiring capacitance                 3.74 pF
-Core gain, S1 to I and Q (dB)      25.07 tt, 25.02 ss_hot, 24.75 ff_cold
+Wiring capacitance                 3.99 pF
+Core gain, S1 to I and Q (dB)      25.37 at tt
 =================================  ==========================
 
-The core row holds the gain from S1 to the weaker of the differential I and
-Q outputs to at least 21.2 dB, the sum of the plan's budgets at tt from S1 to
-X1, X1 to Z and the differential output. The schematic core gives 24.92 dB at
-tt in the same bench (``signoff sim signoff/core.toml core --corner tt
---schematic``). At tt the bench takes 4 min 22 s of wall time on the extracted
-core and 58 s on the schematic, the two run side by side.
-
 ================  ===========================  =====================
-Net               Extracted total (fF)         Estimated wire load
+Net               Extracted total (fF)         First drawing (fF)
 ================  ===========================  =====================
-rf_a              85 (55 of it to x1_0..3)     20 fF
-ga0 to ga3        49 to 51                     8 fF
-x1_0 to x1_3      765 to 768 (413 to 417 vss)  10 fF
-y1_0 to y1_3      20 to 22                     5 fF
-lo_in0 to lo_in3  31 to 33                     none
+rf_a              93                           85
+ga0 to ga3        53 to 54                     49 to 51
+x1_0 to x1_3      842 to 866                   765 to 768
+y1_0 to y1_3      23 to 25                     20 to 22
+lo_in0 to lo_in3  29 to 31                     31 to 33
 ================  ===========================  =====================
 
 Most of the x1 capacitance is the bottom plate of C_c, which is put on x1
 rather than on the M2 gate, where it would divide the coupled signal. The
-gate lines gained about 11 fF when the diode row was added, since each one
-now runs down through that row and takes in the metal2 band on its diode's
-drain. The outer phases (ga0, ga3) read about 1.5 fF more than the inner
-ones.
+lo_timing bench's estimates of the gate and rf wiring (50 and 85 fF) come
+from the first drawing.
+
+Wiring resistance of the first drawing
+   The C_bb units of the first drawing sat in their own slices below the
+   amplifiers and were reached from the switches by 0.4 um metal2 buses with
+   single vias and a 90 um metal3 drop. Magic's resistance extraction of the
+   core (signoff extract with parasitics "rc") and a DC solve of each net gave
+   51.3, 37.3, 30.7 and 58.7 ohm from the switch fingers of phases 0 to 3 to
+   their C_bb, the same to C_c, 112 to 115 ohm to the A1 gates and 55 to
+   58 ohm from the drivers to the switch gates. The resistance is in series
+   with the switch (R_sw of quad A is 38 ohm at tt) and left I+ and I- 21 ohm
+   apart. The rx bench at tt with that extraction as the core's netlist
+   (signoff sim) read 25.32 dB of gain against 25.79 dB and a quad A gate
+   edge of 49.4 ps against 38.0 ps on the capacitance-only extraction. The C_bb units
+   now sit beside the quad on strapped trunks as described above, and the
+   core_wiring bench reads 2.5 to 2.8 ohm to C_bb, 3.7 to 3.8 ohm to C_c,
+   pairs within 0.19 ohm and 1.1 ohm from the rf_a pin.
+
+Substrate ties on local interconnect only
+   The rings of quad A's switches, the diode devices, the fast-settling
+   switches, M2 and M3 were drawn on local interconnect with no contacts to
+   metal, so those bodies reached ground only through the substrate, a few
+   um from the drivers' ring that carries the LO switching current. LVS could
+   not see it, because Magic joins every substrate tap into one node. Every
+   ring now has a metal contact row (viagb or viagt) tied to vss as described
+   above.
+
+A1 and gate paths against their 5 and 10 ohm limits
+   Three drawings were tried for the path from the switch fingers to the A1
+   gates (limit 5 ohm) and from each driver's output devices to its switch's
+   gate fingers (limit 10 ohm), all read by the core_wiring bench:
+
+   ===========================================  =========  =========  ============
+   Drawing                                      A1 (ohm)   Gate (ohm) Gate wiring
+                                                                      (fF, phase)
+   ===========================================  =========  =========  ============
+   C_bb beside the quad, gates contacted at     56.5       34.9       51
+   both ends
+   gate buses on metal4, strapped gate rows,    51.8       28.0       53 to 54
+   via arrays, wider A1 gate lines (kept)
+   as the second with the switch in 28         52.5       19.0       59 to 61
+   fingers of 3 um
+   ===========================================  =========  =========  ============
+
+   Magic places each gate terminal in the middle of its finger, so both
+   paths include the devices' own poly and poly contacts. About 45 ohm of
+   the A1 path is the four single-finger gates of M1N and M1P, each with one
+   poly cut of about 152 ohm, and the generator's guard ring leaves no room
+   for a second cut. Even fingers of 0.5 um would leave about 16 ohm of gate
+   poly. Of the gate path, about 17 ohm is the switch's own cuts and poly at
+   14 fingers (5.3 ohm at 28) and about 5.6 ohm the drivers' diffusion
+   contacts. The 28-finger switch was not kept, because it adds about 6 fF of
+   gate wiring a phase to the LO power, the tightest budget, and still
+   misses 10 ohm. Both rows stand in the pending list with their best
+   figures. Poly bars across the finger contacts failed DRC (the 0.79 um
+   finger pitch leaves no room), and a metal2 strap along the inner gate row
+   shorted the gates to the rf riser before it was cut back.
 
 Terminals placed from the wrong generated cell
    ``instance list celldef`` returns the cell of the selected instance, not

@@ -23,7 +23,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := switch_quad_a lo_driver_a a1_amp a2_stage m3_combiner
 
-layout: build/layout/rx_core.gds build/netlist/rx_core_lvs.spice
+layout: build/layout/rx_core.gds build/layout/rx_core_merged.spice build/netlist/rx_core_lvs.spice
 
 # magic runs in build/layout, where it writes the generated device cells
 build/layout/rx_core.gds: layout/rx_core.tcl
@@ -31,6 +31,13 @@ build/layout/rx_core.gds: layout/rx_core.tcl
 	rm -f build/layout/*.mag build/layout/rx_core.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rx_core.tcl </dev/null >magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# the netlist that the benches simulate: Magic's flat extraction of the drawn core with the
+# fingers of each device joined, because finger by finger the receiver runs about five times slower
+build/layout/rx_core_merged.spice: build/layout/rx_core.gds layout/extract.tcl rxmeas/merge.py
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null >extract.log 2>&1
+	@test -s build/layout/rx_core_flat.spice || { tail -20 build/layout/extract.log; exit 1; }
+	$(PYTHON) -m rxmeas.merge build/layout/rx_core_flat.spice -o $@
 
 # the core as LVS sees it, with its leaf cells
 build/netlist/rx_core_lvs.spice: netlist/rx_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
@@ -101,3 +108,35 @@ record-nf-if: netlists layout
 	$(PYTHON) -m rxmeas.records nf-if --status $$status --log $(RECORDS)/nf_if.log \
 	    --time $(RECORDS)/nf_if.time --runs $(RECORDS)/nf_if/spec/nf --values $(RECORDS)/nf_if/spec/values.csv \
 	    --points $(NF_IF_HZ) --output doc/records/nf_if_tt.csv
+
+.PHONY: record-compression record-pad-s11
+
+# RECORD_VIEW=--schematic runs the two records below with every cell schematic
+RECORD_VIEW ?=
+
+COMPRESSION_DBM := -40,-36,-32,-28,-24,-21,-18,-15,-12,-10
+
+record-compression: netlists layout
+	@mkdir -p $(RECORDS) doc/records
+	/usr/bin/time -o $(RECORDS)/compression.time -f '%U %S %e' \
+	    signoff sim signoff/rx.toml compression --corner tt --samples 0 $(RECORD_VIEW) \
+	    --at p_comp_dbm=$(COMPRESSION_DBM) -j 2 --out $(RECORDS)/compression >$(RECORDS)/compression.log 2>&1; \
+	status=$$?; cat $(RECORDS)/compression.log; \
+	$(PYTHON) -m rxmeas.records compression --status $$status --log $(RECORDS)/compression.log \
+	    --time $(RECORDS)/compression.time --runs $(RECORDS)/compression/spec/compression \
+	    --points=$(COMPRESSION_DBM) --output doc/records/compression_tt.csv
+
+# added capacitance at each RF pin, in farads for the deck and in fF for the record
+PAD_F := 0,100e-15,200e-15,300e-15
+PAD_FF := 0,100,200,300
+
+record-pad-s11: netlists layout
+	@mkdir -p $(RECORDS) doc/records
+	/usr/bin/time -o $(RECORDS)/pad_s11.time -f '%U %S %e' \
+	    signoff sim records/transistor.toml pad_s11 --corner tt,ff_cold --samples 0 $(RECORD_VIEW) \
+	    --at c_pad=$(PAD_F) \
+	    -j 2 --out $(RECORDS)/pad_s11 >$(RECORDS)/pad_s11.log 2>&1; \
+	status=$$?; cat $(RECORDS)/pad_s11.log; \
+	$(PYTHON) -m rxmeas.records pad-s11 --status $$status --log $(RECORDS)/pad_s11.log \
+	    --time $(RECORDS)/pad_s11.time --runs $(RECORDS)/pad_s11/spec/pad_s11 \
+	    --points=$(PAD_FF) --output doc/records/s11_pad.csv

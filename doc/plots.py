@@ -89,6 +89,22 @@ def spectrum_plot(axes, data, x, y, scale, xlabel, ylabel, log):
     axes.legend(loc="upper right")
 
 
+def change_plot(axes, data, x, y, scale, xlabel, ylabel, log, beside):
+    """Transistor gain change against input level, with the model's P1dB sweep referred to its
+    own first level (-60 dBm) beside it."""
+    axes.plot([value / scale for value in data[x]], data[y], marker="o", markersize=3, label="transistors")
+    reference = beside["gain_db"][0]
+    axes.plot(beside["p_in_dbm"], [gain - reference for gain in beside["gain_db"]], marker="x", markersize=3,
+              label="model")
+    axes.axhline(-1.0, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(loc="lower left")
+
+
+# records drawn beside another record's curve, with the columns read from it
+BESIDE = {"compression_tt": ("model_p1db_tt", ("p_in_dbm", "gain_db"))}
+
 # record, columns, drawing, x scale, axis labels, log x, caption, source
 PLOTS = [
     ("model_gain_if_tt", ("f_if_hz", "cg_db"), line_plot, 1e6,
@@ -104,6 +120,11 @@ PLOTS = [
     ("model_p1db_tt", ("p_in_dbm", "gain_db"), line_plot, 1.0,
      "available input power (dBm)", "conversion gain (dB)", False,
      "Conversion gain against in-band input power at tt, the P1dB sweep.", "the model"),
+    ("compression_tt", ("p_in_dbm", "gain_change_db"), change_plot, 1.0,
+     "available input power (dBm)", "gain change against -60 dBm (dB)", False,
+     "Gain change of the weaker of I and Q against in-band input power at tt, from the compression "
+     "bench, with the model's P1dB sweep beside it. The dashed line marks 1 dB of compression.",
+     "transistors on the netlist that the record names, and the model"),
     ("two_tone_tt", ("frequency_hz", "i_dbv", "q_dbv"), spectrum_plot, 1e6,
      "output frequency (MHz)", "level (dBV)", False,
      "Spectrum of the I and Q differential outputs in the out-of-band two-tone test at tt, "
@@ -123,10 +144,13 @@ def main():
     arguments = parser.parse_args()
 
     # read every record before drawing, so that a bad one leaves no partial set
-    records, errors = {}, []
+    records, besides, errors = {}, {}, []
     for name, columns, *_ in PLOTS:
         try:
             records[name] = read_record(arguments.records / f"{name}.csv", columns)
+            if name in BESIDE:
+                other, other_columns = BESIDE[name]
+                besides[name] = read_record(arguments.records / f"{other}.csv", other_columns)[1]
         except RecordError as error:
             errors.append(str(error))
     if errors:
@@ -140,7 +164,8 @@ def main():
     for name, columns, draw, scale, xlabel, ylabel, log, caption, source in PLOTS:
         comments, data = records[name]
         figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-        draw(axes, data, columns[0], columns[1], scale, xlabel, ylabel, log)
+        extra = [besides[name]] if name in besides else []
+        draw(axes, data, columns[0], columns[1], scale, xlabel, ylabel, log, *extra)
         axes.grid(True, which="both", linewidth=0.4)
         figure.tight_layout()
         figure.savefig(arguments.output / f"{name}.png", dpi=DPI)

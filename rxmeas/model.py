@@ -34,7 +34,10 @@ F_IM3 = 1e6
 P_OOB_DBM = -26.0
 P_IB_DBM = -40.0
 
+# the gain is flat well below the compression row's level, so the sweep steps coarsely there
 P1DB_START_DBM = -40.0
+P1DB_COARSE_STEP_DB = 4.0
+P1DB_FINE_FROM_DBM = -24.0
 P1DB_STEP_DB = 1.0
 P1DB_STOP_DBM = 0.0
 
@@ -305,11 +308,18 @@ def two_tone(circuit, directory, name, f_lo, tones, p_dbm, gain_at_im3):
     return min(iip3_dbm(p_dbm, im3_i, gain_at_im3["gain_i_db"]), iip3_dbm(p_dbm, im3_q, gain_at_im3["gain_q_db"]))
 
 
+def p1db_levels():
+    levels, level = [], P1DB_START_DBM
+    while level <= P1DB_STOP_DBM:
+        levels.append(level)
+        level += P1DB_COARSE_STEP_DB if level < P1DB_FINE_FROM_DBM else P1DB_STEP_DB
+    return levels
+
+
 def p1db_sweep(circuit, directory, f_lo, f_if):
     levels, gains = [P_SMALL_DBM], []
     gains.append(single_tone(circuit, directory, "p1db_small", f_lo, f_if, P_SMALL_DBM, large_signal=True)["gain_db"])
-    level = P1DB_START_DBM
-    while level <= P1DB_STOP_DBM:
+    for level in p1db_levels():
         try:
             gains.append(single_tone(circuit, directory, f"p1db_{level:+.0f}", f_lo, f_if, level,
                                      large_signal=True)["gain_db"])
@@ -318,7 +328,6 @@ def p1db_sweep(circuit, directory, f_lo, f_if):
         levels.append(level)
         if gains[0] - gains[-1] >= 1.0:
             break
-        level += P1DB_STEP_DB
     return levels, gains
 
 

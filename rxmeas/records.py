@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from rxmeas import MeasurementError
-from rxmeas.files import read_scalars, read_text
+from rxmeas.files import environment, print_figures, read_scalars, read_text, read_wrdata, run_directory
+from rxmeas.transient import admittance, reflection, window
 
 SPECTRUM_COLUMNS = ["frequency_hz", "i_dbv", "q_dbv"]
 SPECTRUM_STEP_HZ = 1e6
@@ -20,7 +21,20 @@ TWO_TONE_FIGURES = ["p_in_dbm", "p_pilot_dbm", "pilot_dbv", "pilot_gain_db", "im
                     "tone1_i_dbv", "tone1_q_dbv", "tone2_i_dbv", "tone2_q_dbv", "oob_iip3_i_dbm", "oob_iip3_q_dbm",
                     "floor_i_dbv", "floor_q_dbv"]
 
-TARGETS = {"two-tone": "record-two-tone", "nf-if": "record-nf-if"}
+TARGETS = {"two-tone": "record-two-tone", "nf-if": "record-nf-if", "compression": "record-compression",
+           "pad-s11": "record-pad-s11"}
+
+# gain figures that the compression post prints, then the phase 0 levels and replica currents
+# that the deck prints for each of its two transients
+COMPRESSION_GAINS = ["gain_small_db", "gain_large_db", "compression_signed_db"]
+COMPRESSION_LEVELS = ["x1_mv", "y1_mv", "z_mv", "x2_mv", "vb2_mv", "g2_mv", "i_m2_ua", "i_m2_min_ua",
+                      "i_m3_ua", "i_m3_min_ua", "i_mpz_ua", "i_mpz_min_ua"]
+
+PAD_COLUMNS = ["time", "port", "ref", "s1", "s2", "is1", "is2"]
+# the deck's capacitance, then the post's figures
+PAD_FIGURES = ["c_pad_ff", "s11_db", "y_s1_re_ms", "y_s1_im_ms", "y_s2_re_ms", "y_s2_im_ms"]
+PAD_CORNERS = ["tt", "ff_cold"]
+S11_MAX_DB = -8.0
 
 NF_ROW = "nf"
 NF_CORNER = "tt"
@@ -36,21 +50,23 @@ def number(text, what):
     return value
 
 
+def netlist_of(run):
+    """Which netlist of rx_core a run simulated, from the cells that signoff gave it."""
+    path, text = read_text(Path(run) / "cells.spice")
+    if re.search(r"(?m)^\* rx_core, extracted\b", text):
+        return "rx_core extracted from its layout, the rest schematic"
+    if re.search(r"(?m)^\* rx_core\s*$", text):
+        return "every cell schematic"
+    raise MeasurementError(f"{path}: rx_core is not among the cells")
+
+
 def describe(run):
     """Corner and netlist of one run folder, from the deck and cells that signoff gave it."""
-    run = Path(run)
-    path, text = read_text(run / "run.sp")
+    path, text = read_text(Path(run) / "run.sp")
     match = re.match(r"\* run at (.+)", text)
     if not match:
         raise MeasurementError(f"{path}: first line does not say where the run was made")
-    path, text = read_text(run / "cells.spice")
-    if re.search(r"(?m)^\* rx_core, extracted\b", text):
-        cells = "rx_core extracted from its layout, the rest schematic"
-    elif re.search(r"(?m)^\* rx_core\s*$", text):
-        cells = "every cell schematic"
-    else:
-        raise MeasurementError(f"{path}: rx_core is not among the cells")
-    return f"{match.group(1).strip()}, {cells}"
+    return f"{match.group(1).strip()}, {netlist_of(run)}"
 
 
 def describe_runs(runs):
@@ -251,6 +267,175 @@ def nf_record(arguments):
     return failures
 
 
+def run_parameter(run, name):
+    """A parameter that signoff set in a run's deck, which may repeat it with the same value."""
+    path, text = read_text(Path(run) / "run.sp")
+    found = {number(value, f"{path}: {name}")
+             for value in re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", text)}
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} values of '.param {name} = ...', one expected")
+    return found.pop()
+
+
+def compression_point(run):
+    """Input level, gain change (positive for a rise) and the phase 0 levels of one run."""
+    run = Path(run)
+    figures = read_scalars(run / "post.log", COMPRESSION_GAINS)
+    figures.update(read_scalars(run / "run.log", [f"{tag}_{name}" for tag in ("large", "small")
+                                                  for name in COMPRESSION_LEVELS]))
+    point = {"p_in_dbm": run_parameter(run, "p_comp_dbm"), "gain_change_db": -figures["compression_signed_db"],
+             "gain_small_db": figures["gain_small_db"], "gain_large_db": figures["gain_large_db"]}
+    point.update({f"{tag}_{name}": figures[f"{tag}_{name}"] for tag in ("large", "small")
+                  for name in COMPRESSION_LEVELS})
+    return run, point
+
+
+def compression_record(arguments):
+    failures, points = [], {}
+    try:
+        for run in run_folders(arguments.runs):
+            try:
+                run, point = compression_point(run)
+            except MeasurementError as error:
+                failures.append(str(error))
+                continue
+            if point["p_in_dbm"] in points:
+                failures.append(f"{run}: {point['p_in_dbm']:g} dBm appears twice")
+                continue
+            points[point["p_in_dbm"]] = (run, point)
+    except MeasurementError as error:
+        failures.append(str(error))
+
+    extra = [level for level in points if not any(math.isclose(level, asked) for asked in arguments.points)]
+    if extra:
+        failures.append(f"runs at {', '.join(f'{level:g}' for level in extra)} dBm, which were not asked for")
+    missing = [asked for asked in arguments.points if not any(math.isclose(level, asked) for level in points)]
+    if missing:
+        reason = failure_reason(arguments.status, arguments.log) if arguments.status else "no value printed"
+        failures.append(f"no gain change at {', '.join(f'{level:g}' for level in missing)} dBm ({reason})")
+
+    description, times = "an unknown corner and netlist", {}
+    try:
+        if points:
+            description = describe_runs(run for run, _ in points.values())
+        times = cpu_time(arguments.time)
+    except MeasurementError as error:
+        failures.append(str(error))
+
+    comments = [header(arguments.kind, description)]
+    comments += [f"failed: {failure}" for failure in failures]
+    if arguments.status and not failures:
+        comments.append(f"signoff sim exited with {arguments.status}, since the compression row misses its "
+                        "limit at the higher levels")
+    comments.append("gain change of the worse of I and Q against -60 dBm, positive for a rise; levels are "
+                    "means over the read window, large_ with the tone at p_in_dbm and small_ at -60 dBm")
+    comments += [f"{name} = {value:.2f}" for name, value in times.items()]
+    names = ["p_in_dbm", "gain_change_db", "gain_small_db", "gain_large_db"]
+    names += [f"{tag}_{name}" for tag in ("large", "small") for name in COMPRESSION_LEVELS]
+    table = [names] + [[f"{point[name]:.4f}" for name in names] for _, point in
+                       (points[level] for level in sorted(points))]
+    write_lines(arguments.output, comments, table=table)
+    return failures
+
+
+def pad_point(arguments):
+    """S11 and each half's admittance of one pad_s11 run, as the bench's post."""
+    directory = run_directory()
+    f_lo = environment("SIGNOFF_F_LO")
+    f_if = environment("SIGNOFF_F_IF")
+    f_rf = f_lo + f_if
+    data = read_wrdata(directory / "pad_s11.dat", PAD_COLUMNS)
+    window(data["time"], [f_lo, f_rf, f_if])
+    figures = {"s11_db": reflection(data["time"], data["port"], data["ref"], f_rf)["s11_db"]}
+    for half in ("s1", "s2"):
+        y = admittance(data["time"], data[half], data["i" + half], f_rf)
+        figures[f"y_{half}_re_ms"] = 1e3 * y.real
+        figures[f"y_{half}_im_ms"] = 1e3 * y.imag
+    print_figures(figures)
+    return []
+
+
+def run_corner(run):
+    """The corner of a run, from its folder's name (CORNER_c_pad_VALUE)."""
+    match = re.fullmatch(r"(\w+?)_c_pad_\S+", Path(run).name)
+    if not match:
+        raise MeasurementError(f"{run}: the folder's name does not begin with a corner and c_pad")
+    return match.group(1)
+
+
+def pad_allowance(points, limit=S11_MAX_DB):
+    """Largest added capacitance at which S11 stays at or below limit, from (c_pad_ff, s11_db)
+    points of one corner, interpolated between the points that straddle it; None when S11
+    holds over every point."""
+    points = sorted(points)
+    if len(points) < 2 or len({c for c, _ in points}) != len(points):
+        raise MeasurementError("the allowance needs at least two distinct capacitances")
+    if points[0][1] > limit:
+        return 0.0
+    for (c_low, s_low), (c_high, s_high) in zip(points, points[1:]):
+        if s_high > limit:
+            return c_low + (limit - s_low) * (c_high - c_low) / (s_high - s_low)
+    return None
+
+
+def pad_record(arguments):
+    failures, points = [], []
+    try:
+        for run in run_folders(arguments.runs):
+            try:
+                figures = read_scalars(run / "run.log", PAD_FIGURES[:1])
+                figures.update(read_scalars(run / "post.log", PAD_FIGURES[1:]))
+                points.append((run, run_corner(run), figures))
+            except MeasurementError as error:
+                failures.append(str(error))
+    except MeasurementError as error:
+        failures.append(str(error))
+
+    allowances = {}
+    for corner in PAD_CORNERS:
+        found = {round(figures["c_pad_ff"], 6) for _, where, figures in points if where == corner}
+        missing = [c for c in arguments.points if round(c, 6) not in found]
+        if missing:
+            reason = failure_reason(arguments.status, arguments.log) if arguments.status else "no value printed"
+            failures.append(f"no S11 at {corner} with {', '.join(f'{c:g}' for c in missing)} fF ({reason})")
+            continue
+        try:
+            allowances[corner] = pad_allowance([(figures["c_pad_ff"], figures["s11_db"])
+                                                for _, where, figures in points if where == corner])
+        except MeasurementError as error:
+            failures.append(f"{corner}: {error}")
+
+    description, times = "an unknown netlist", {}
+    try:
+        if points:
+            cells = {netlist_of(run) for run, _, _ in points}
+            if len(cells) != 1:
+                raise MeasurementError(f"the runs differ in netlist: {'; '.join(sorted(cells))}")
+            description = f"{' and '.join(PAD_CORNERS)}, {cells.pop()}"
+        times = cpu_time(arguments.time)
+    except MeasurementError as error:
+        failures.append(str(error))
+
+    comments = [header(arguments.kind, description)]
+    comments += [f"failed: {failure}" for failure in failures]
+    comments.append(f"c_pad_ff added at rfa and at rfb, each to the chip's ground; S11 at the 50 ohm port, "
+                    f"LO 2.44 GHz, RF 10 MHz above it")
+    for corner, allowance in allowances.items():
+        text = f"more than {max(arguments.points):g}" if allowance is None else f"{allowance:.0f}"
+        comments.append(f"largest c_pad_ff with s11_db at most {S11_MAX_DB:g} at {corner}: {text}")
+    if len(allowances) == len(PAD_CORNERS):
+        held = [value for value in allowances.values() if value is not None]
+        text = f"more than {max(arguments.points):g}" if not held else f"{min(held):.0f}"
+        comments.append(f"allowance_ff = {text} at both corners")
+    comments += [f"{name} = {value:.2f}" for name, value in times.items()]
+    names = ["corner", *PAD_FIGURES]
+    rows = sorted(points, key=lambda point: (PAD_CORNERS.index(point[1]) if point[1] in PAD_CORNERS else 99,
+                                              point[2]["c_pad_ff"]))
+    table = [names] + [[where] + [f"{figures[name]:.4f}" for name in PAD_FIGURES] for _, where, figures in rows]
+    write_lines(arguments.output, comments, table=table)
+    return failures
+
+
 def _points(text):
     try:
         points = [float(word) for word in text.split(",") if word.strip()]
@@ -264,7 +449,8 @@ def _points(text):
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m rxmeas.records")
     kinds = parser.add_subparsers(dest="kind", required=True)
-    for kind in ("two-tone", "nf-if"):
+    kinds.add_parser("pad-point", help="post of the pad_s11 bench, in its run folder")
+    for kind in ("two-tone", "nf-if", "compression", "pad-s11"):
         record = kinds.add_parser(kind)
         record.add_argument("--status", type=int, required=True, help="exit status of signoff sim")
         record.add_argument("--log", required=True, help="output of signoff sim")
@@ -273,13 +459,20 @@ def parse(argv):
         record.add_argument("--output", required=True)
         if kind == "nf-if":
             record.add_argument("--values", required=True, help="values.csv of the run")
-            record.add_argument("--points", type=_points, required=True, help="f_if values, comma-separated")
+        if kind in ("nf-if", "compression", "pad-s11"):
+            record.add_argument("--points", type=_points, required=True, help="f_if values, input levels or "
+                                "capacitances in fF, comma-separated")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     arguments = parse(argv)
-    failures = (two_tone_record if arguments.kind == "two-tone" else nf_record)(arguments)
+    record = {"two-tone": two_tone_record, "nf-if": nf_record, "compression": compression_record,
+              "pad-point": pad_point, "pad-s11": pad_record}[arguments.kind]
+    try:
+        failures = record(arguments)
+    except MeasurementError as error:
+        failures = [str(error)]
     for failure in failures:
         print(f"rxmeas.records {arguments.kind}: {failure}", file=sys.stderr)
     return 1 if failures else 0

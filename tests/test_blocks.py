@@ -10,7 +10,8 @@ from conftest import CASES, ROOT, write_wrdata
 from rxmeas import MeasurementError
 from rxmeas.files import read_scalars, read_wrdata
 from rxmeas.blocks import (TERMS, admittance, capacitance, fit_cubic, fit_table, input_capacitor,
-                           phase_parameters, rf_wiring, run_phase, slope_at_zero)
+                           phase_parameters, phase_tables, rf_wiring, run_phase, slope_at_zero)
+from rxmeas.model import table_ranges, table_values
 from rxmeas.netlist import instance, spice_number
 
 # unequal in every term, and of other sizes in u than in w
@@ -302,6 +303,15 @@ def test_deck_on_the_cells_at_typical(tmp_path):
     for port in ("qa_rf", "qb_rf", "a1_x", "a1_y", "a2_x1", "a2_x2", "a2_z", "m3_y", "m3_z"):
         assert 1e-15 < capacitance(run / f"ac_{port}.dat") < 0.5e-12, port
     assert admittance(run / "ac_kc.dat")[1].real > 0
+
+    # the wide tables hold each node of a large-signal run from rail to rail at the P1dB level
+    circuit = table_values(phase_tables(run))
+    circuit["a2_kc"] = admittance(run / "ac_kc.dat")[1].real / fit_table(run / "a2.dat", "g", "s", "i_z")[0]["10"]
+    ranges = table_ranges(circuit)
+    assert ranges["x1"][0] <= -0.45 and ranges["x1"][1] >= 0.45
+    assert ranges["x2"][0] <= -0.45 and ranges["x2"][1] >= 0.45
+    assert ranges["y1"][0] <= -levels["y1_q"] and ranges["y1"][1] >= 0.9
+    assert ranges["z"][0] <= -levels["z_q"] + 0.3 and ranges["z"][1] >= 1.8 - levels["z_q"] - 0.1
 
 
 def test_grid_table_orders_a_sweep_by_both_variables():

@@ -134,6 +134,15 @@ def test_p1db_interpolates_the_first_crossing():
         model.p1db_dbm([-20, -60], [25, 20])
 
 
+def test_p1db_levels_step_finely_from_the_fine_level():
+    levels = model.p1db_levels()
+    assert levels[0] == model.P1DB_START_DBM and levels[-1] == model.P1DB_STOP_DBM
+    steps = {level: after - level for level, after in zip(levels, levels[1:])}
+    assert all(step == model.P1DB_COARSE_STEP_DB for level, step in steps.items() if level < model.P1DB_FINE_FROM_DBM)
+    assert all(step == model.P1DB_STEP_DB for level, step in steps.items() if level >= model.P1DB_FINE_FROM_DBM)
+    assert model.P1DB_FINE_FROM_DBM in levels
+
+
 def test_whole_window():
     assert model.whole_window([80e6, 159e6, 1e6], 1e-6) == pytest.approx(1e-6)
     assert model.whole_window([10e6], 100e-9) == pytest.approx(100e-9)

@@ -99,19 +99,20 @@ let i_z = -i(v_a2_z)
 wrdata a2_z.dat z i_z
 
 * wide grids, kept as tables for the large-signal runs; M2's on (gate, drain), where it
-* leaves saturation as z swings down
-dc v_a1_x -0.15 0.15 10m v_a1_y -0.7 0.7 50m
+* leaves saturation as z swings down. They reach the rails, because the P1dB sweep at the
+* cold corners passes -10 dBm before the gain has fallen 1 dB.
+dc v_a1_x -0.6 0.6 10m v_a1_y -0.95 0.95 50m
 let x = v(a1_x) - v(x1_h)
 let y = v(a1_y) - v(y1_h)
 let i_x = -i(v_a1_x)
 let i_y = -i(v_a1_y)
 wrdata a1_wide.dat x y i_x i_y
-dc v_m3_y -0.45 0.45 30m v_m3_z -0.7 1.4 25m
+dc v_m3_y -0.96 0.96 30m v_m3_z -0.7 1.4 25m
 let y = v(m3_y) - v(y1_h)
 let z = v(m3_z) - v(z_h)
 let i_z = -i(v_m3_z)
 wrdata m3_wide.dat y z i_z
-dc v_a2_vb2 -0.45 0.45 25m v_a2_z -0.9 1.7 25m
+dc v_a2_vb2 -1.0 1.0 25m v_a2_z -1.2 1.9 25m
 let g = v(a2_vb2) - v(vb2_h)
 let z = v(a2_z) - v(z_h)
 let i_z = -i(v_a2_z)

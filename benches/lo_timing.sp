@@ -14,7 +14,7 @@ LO timing: the LO path alone, both switch quads with their loads, four-phase ben
 
 .param t_lo = {1 / f_lo}
 .param t_edge = 20p
-.csparam t_step_v = {t_lo / 800}
+.csparam t_step_v = {t_lo / 400}
 .csparam t_start_v = {16 / f_lo}
 .csparam t_stop_v = {20 / f_lo}
 .csparam vdd_v = {vdd}
@@ -121,7 +121,7 @@ let g = i(vsweep_b_i) / 1m
 wrdata thr_b.dat vg g
 
 * sixteen LO periods to settle (the package rings down with the load step of the start;
-* thirty moved no window or gap by more than 0.2 ps), four whole periods read on a grid of T/800
+* thirty moved no window or gap by more than 0.2 ps), four whole periods read on a grid of T/400 (T/800 moved none by 0.2 ps)
 tran $&t_step_v $&t_stop_v $&t_start_v $&t_step_v
 
 linearize v(ga0) v(ga1) v(ga2) v(ga3) v(gb0) v(gb1) v(gb2) v(gb3)

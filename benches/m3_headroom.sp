@@ -120,12 +120,12 @@ rreturn xret 0 100
 .control
 set num_threads=1
 
-* front end: settled after 50 ns, then ten LO periods read
+* front end: settled after 25 ns, then ten LO periods read
 op
 let x1_q = v(x1)
 alter @vx1_level[dc] = $&x1_q
 save o1_0 o1_1 o1_2 o1_3 o2_0 o2_1 o2_2 o2_3 l1_0 l1_1 l1_2 l1_3 l2_0 l2_1 l2_2 l2_3
-let t_read = 50e-9
+let t_read = 25e-9
 let t_end = t_read + 10 / f_lo_v
 set t_read = "$&t_read"
 set t_end = "$&t_end"

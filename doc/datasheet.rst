@@ -126,6 +126,11 @@ Operating conditions
    * - Output load
      - 0.5 pF on each output to vss
      - No DC load.
+   * - Added capacitance at rfa and rfb
+     - at most 200 fF on each pin to vss
+     - Pad and ESD capacitance. S11 stays at most -8 dB at tt and ff_cold
+       up to 279 fF a pin, read between the 200 and 300 fF points of the
+       record below, so 200 fF is quoted with margin.
 
 There is no trim, so every figure is untrimmed. After power-up the bias holds
 its fast-settling signal fs high for a few microseconds, which shorts the large
@@ -231,9 +236,10 @@ and capacitor corner.
 
 Transistor figures
    Wherever a testbench contains the receiver core, the core is its layout
-   extracted by Magic (capacitance only, no wire resistance), and the other
-   cells are xschem schematics with junction areas and estimated wire loads,
-   joined by SPICE netlists. Testbenches of a single block (stability,
+   extracted by Magic (capacitance only, flat, with the fingers of each device
+   joined into one device of summed width and nf fingers, junction areas
+   summed per net), and the other cells are xschem schematics with junction
+   areas and estimated wire loads, joined by SPICE netlists. Testbenches of a single block (stability,
    start-up, M3 headroom, LO timing) use the schematics alone. The results
    tables name the source of each row. The receiver testbench contains the
    package legs, the 50 ohm four-phase clock, the RF source with a resistive
@@ -244,7 +250,15 @@ Transistor figures
    transient from the bridge. Compression is the size of the gain change
    between -60 dBm and -30 dBm. The LO timing rows come from a testbench of
    the LO path alone, in which the drawn core's gate and RF wiring stand as
-   loads. Mismatch rows run 40 fixed seeds. The core gain row comes from
+   loads. Each quad's windows are read at V_on and its gaps at V_off, the
+   gate voltages at which one of its switches, with source and drain at the
+   node's DC level of the corner, passes 225 and 900 ohm (a DC sweep in the
+   same testbench). The wiring rows of the core come from Magic's resistance
+   extraction of the drawn core, solved as a DC network between the
+   terminals of each path, and hold the path from quad A's switch fingers to
+   each C_bb, C_c and A1 input to 5 ohm, the two phases of a pair within
+   1 ohm, the rf_a pin to the switches to 3 ohm and each driver to its
+   switch's gate fingers to 10 ohm. Mismatch rows run 40 fixed seeds. The core gain row comes from
    the core's own configuration, which also requires a clean DRC (KLayout
    and Magic) and an LVS match of the drawn core.
 
@@ -264,9 +278,13 @@ Noise figure estimate
              + (R_a + R_sw) / (4.3 R_a)
 
    with gamma = 2/pi^2, R_a = 225 ohm, T0 = 290 K and T the corner
-   temperature. R_sw is each quad's effective switch resistance over the
-   gate waveform that the same testbench simulates, and the last term is the
-   harmonic shunt resistance of 4.3 (R_a + R_sw). The balun's dissipative
+   temperature. Each quad's effective switch resistance is 1/(4 mean g)
+   of a replica switch whose gate follows the quad's phase 0 with the LO
+   running, in the same testbench. The bench source gives each baseband node
+   4 (R_a + R_sw) of its own quad, and R_sw in the mapping is the two quads'
+   resistances weighted by the share of the source's noise that enters
+   through each node. The last term is the harmonic shunt resistance of
+   4.3 (R_a + R_sw). The balun's dissipative
    loss L then gives F_balun + L (F - 1), with F_balun = 1 + (L - 1) T/T0.
    Every figure from this mapping is a double-sideband estimate and is
    labelled as one.
@@ -317,9 +335,12 @@ Model against transistors
       * - Out-of-band IIP3 (dBm)
         - +5.18 at -20 dBm a tone, +4.89 at -26 dBm (``make record-two-tone``)
         - +5.92 at -26 dBm a tone
-      * - Gain change at -22 and -18 dBm against -60 dBm (dB)
-        - +0.40 and +2.18 (compression bench, ``--at p_comp_dbm=-22,-18``)
-        - +0.58 and +3.06
+      * - Gain change at -21 and -18 dBm against -60 dBm (dB)
+        - +0.62 and +2.14 (``make record-compression``)
+        - +0.58 and +3.06 at -22 and -18 dBm
+      * - Input level where the gain has fallen 1 dB (dBm)
+        - above -10, where the gain is still +0.33 dB
+        - -8.6 (P1dB)
       * - Conversion gain at 10 MHz (dB)
         - 25.79 (rx bench)
         - 26.22
@@ -328,11 +349,17 @@ Model against transistors
    stages are quasi-static, so the nonlinear capacitances, the switches' own
    nonlinearity and the exact shape of the LO windows are missing, and the
    out-of-band IIP3 reads 0.7 dB higher. Both views show the gain rising
-   before it compresses. In the model's sweep at -16 dBm, Z rises 1.07 V
-   above its quiescent level on the upper half-cycle, far above Y1, so M3
-   is off there and Z is held only by the PMOS source and M2. The gain
-   peaks near -16 dBm, and the model's P1dB (1 dB under the small-signal
-   gain) lies at -8.7 dBm.
+   before it compresses. M3 carries M2's current less that of its PMOS
+   source MPZ. In the transistor record at tt, M2's swing passes M3's 46 uA
+   of bias near -24 dBm, M3 cuts off at the low points of M2's current and Z
+   loses the follower's low impedance on that half-cycle, so its swing and
+   the fundamental grow: Z's mean rises by 64 mV at -18 dBm and 207 mV at
+   -10 dBm, while X1, Y1, X2 and the bias move by less than 3 mV. The gain
+   falls only once MPZ leaves saturation at the top of the swing (its least
+   current is 25 uA at -15 dBm and 1 uA at -10 dBm). This is the current
+   limit of a class-A follower, 6 dB above the compression row's input. The
+   model's P1dB is -8.6 dBm at tt, -9.5 at ss_cold, -10.6 at ss_hot, -6.6 at
+   ff_cold and -8.4 at ff_hot (model bench, signoff sim).
 
 Results
 -------

@@ -391,20 +391,28 @@ Bench source from the held switch resistance
    The held-phase bench set each node's source with rext at three held
    switch resistances, so each node saw 4 (R_a + R_held), while the mapping
    took the mean of both quads' effective resistances. The LO transient now
-   runs first. A replica switch of each quad, its drain and source held at
-   the node's DC level from the operating point, takes its gate from the
-   running phase 0, and its mean current over three whole periods gives
-   R_eff = 1/(4 mean g) in the simulator. reset then restores the held
-   circuit, which keeps the signal path that a plain analysis after the
-   transient lost. rext is set to 4 R_eff - R_held, so that each node sees
+   runs first. Two replica switches of each quad, their drain and source held
+   at the node's DC level from the operating point and 1 mV apart in opposite
+   directions, take their gate from the running phase 0, and the difference
+   of their mean currents over three whole periods gives R_eff =
+   1/(4 mean g) in the simulator. reset then restores the held circuit,
+   which keeps the signal path that a plain analysis after the transient
+   lost. rext is set to 4 R_eff - R_held, so that each node sees
    4 (R_a + R_eff) of its own quad, and the held switch's noise is rext's
    divided by their ratio. The mapping takes each quad's R_eff weighted by
    the share of the source's noise that enters through its node, read from
-   the two rext noise contributions. At tt this gives R_eff of 38.3 and
-   34.7 ohm (38.0 and 34.5 from the gate waveform and the conductance
-   table), a share of 0.31 for quad A's node, and 5.80 dB at 10 MHz and
-   6.83 dB at 1 MHz against 5.80 and 6.81 dB before (signoff sim, nf bench,
-   extracted core of the first drawing).
+   the two rext noise contributions (0.29 to 0.37 for quad A's node).
+
+   A single replica at +1 mV first read quad A's R_eff as 88.0 ohm at
+   ss_cold against 76.7 ohm from the gate waveform and the conductance table.
+   There the gate's low level still drifts by 46 mV across the three periods,
+   and the gate's charge current through the replica's drain did not average
+   out against a channel current of a few microamps. The current of the
+   second replica, at -1 mV, holds the same charge current, so their
+   difference leaves the channel's alone: 76.65 ohm at ss_cold and 39.51 ohm
+   at tt, against 76.7 and 39.5 ohm from the table (signoff sim, nf bench,
+   redrawn core). The estimate then reads 6.13 dB at ss_cold and 5.81 dB at
+   tt at 10 MHz.
 
 Resistor temperature in ngspice
    ngspice 45 reads a resistor's instance temp as an offset from the circuit
@@ -449,6 +457,32 @@ CPU time with the drawn core
    the model and model_check benches, whose rx transient runs at every
    corner, it took 30.5 minutes on 8 cores and 188 CPU minutes (clean
    clone).
+
+Fingers joined in the simulated core
+   The benches now simulate the project's own flat Magic extraction of the
+   core (``make layout``, layout/extract.tcl), in which rxmeas.merge joins
+   the parallel fingers of each device into one device of summed width and
+   nf fingers, with the diffusion area and perimeter of each net summed over
+   the fingers (92 devices against 396). The rx bench at tt on the redrawn
+   core, run both ways with signoff sim, gives:
+
+   ================================  ===============  ===============
+   Figure at tt                      Finger by finger Fingers joined
+   ================================  ===============  ===============
+   Conversion gain (dB)              25.78            25.73
+   S11 (dB)                          -13.91           -13.75
+   Power (mW)                        28.91            28.88
+   Quad A window at V_on (ps)        108.5            108.6
+   Quad A gap at V_off (ps)          -14.8            -14.9
+   Quad A gate edge (ps)             39.2             39.2
+   CPU of the run (min)              9.6              1.9
+   ================================  ===============  ===============
+
+   A merged device carries its total width with nf, as the schematic does,
+   so that a mismatch row draws the variation of the whole device rather
+   than that of one finger. The internal nets that the benches probe are
+   labelled in the layout, because Magic names every other net after its
+   position.
 
 Transient started with quad B open
    The rx and compression transients started from an operating point with
@@ -578,6 +612,49 @@ Faulted phase could not be fitted at the slow corners
    -7.4 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot (``signoff sim
    signoff/rx.toml model`` on a copy with the patch applied), and without
    it the figures are those of the full grids.
+
+P1dB beyond the tables at two corners
+   The large-signal sweep reads the port currents from DC tables of one
+   phase, and at ss_cold it left the tables at -11 dBm before the gain had
+   fallen 1 dB (ff_cold too, before the core was redrawn). The wide grids now
+   reach A1's x by 0.6 V and y by 0.95 V, M3's y by 0.96 V, M2's gate by
+   1.0 V and its drain from -1.2 to 1.9 V, and the sweep steps 4 dB up to
+   -24 dBm and 1 dB from there, which also cut the model bench from 15.7 to
+   11.3 CPU minutes for the five corners. P1dB now reads -8.6, -9.5, -10.6,
+   -6.6 and -8.4 dBm at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the
+   other model figures moved by at most 0.16 dB (signoff sim, model bench,
+   before and after).
+
+Gain rise before compression
+   The compression bench now prints the mean levels of phase 0 and the mean
+   and least currents of M2, M3 and MPZ, read on copies of those cells driven
+   from the real nodes, because the extracted core renumbers its devices. At
+   tt (``make record-compression``, extracted core) the gain rises +0.19 dB
+   at -24 dBm, +0.62 at -21 and +2.14 at -18 and falls back to +0.33 at
+   -10 dBm. M3's least current is 9.9 uA at -24 dBm and zero from -21 dBm
+   on, while X1, Y1, X2, vb2 and M2's gate move by less than 3 mV. M3
+   carries M2's current less MPZ's, so once M2's swing passes M3's 46 uA of
+   bias it cuts off on those half-cycles, Z swings up freely (its mean rises
+   by 64 mV at -18 dBm) and the fundamental grows, until MPZ leaves
+   saturation at the top of the swing (least current 25 uA at -15 dBm). It
+   is the current limit of the class-A follower, 6 dB above the compression
+   row, and is not mended, because more M3 bias changes the ratio
+   gm2/gm3 that the noise cancellation sets.
+
+M3 headroom from budget numbers
+   The m3_headroom bench drove X1 through a 300 ohm source with a port to X1
+   gain of +1 dB and a 1 kohm A1 input assumed, and returned X2 through
+   100 ohm, which put M3 at 62 uA at tt. It now runs the port, balun, C_in
+   and both quads alone at its corner with a tone at the LO, reads X1's
+   Thevenin source from two loads and X2's DC return from a probe, and
+   drives the phase through them. At ss_cold X1's source reads 383 to
+   404 ohm, the port to X1 -1.2 to -1.0 dB and X2's return 162 ohm, and the
+   lowest share of M3's quiescent current in 40 samples is 0.51 against
+   0.35 before. The first version left X2 open in one of the two copies and
+   read X1's source as 1.8 kohm. The bench's gates are bench pulses of
+   92.5 ps at each quad's threshold rather than the LO path, so at tt quad
+   B's return reads 134 ohm against about 203 ohm in the receiver and M3
+   sits at 56 uA against 47 uA, an optimistic share of about 0.1.
 
 Crossings
 ---------

@@ -288,3 +288,125 @@ checked against the runs named in the last column.
      - Not confirmed: vbp is 0.79 V at ff_cold and 0.89 V at ff_hot, and
        the bias settles within 0.7 us after the ramp there.
      - bias_startup row at every corner; rx bench readings of vbp.
+
+Review of the landed receiver
+-----------------------------
+
+The receiver as first signed off was reviewed by running its benches and
+reading its layout script. Each case below was run again here, one bench at
+one corner, before anything was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Covered by
+   * - 1
+     - The LO rows read quad A's gates at 0.55 VDD, 1.09 V at ff_hot, where
+       one switch already passes 192 ohm at 0.80 V. Read at 1.0 and 0.8 V,
+       the ff_hot waveforms gave gaps of -1.4 and -16 ps (confirmed with
+       lo_timing at ff_hot). Quad B's window at 0.30 VDD was optimistic.
+     - serious
+     - Thresholds from a DC sweep of one switch of each quad at its node's
+       level: windows at 225 ohm, gaps at 900 ohm. At these thresholds the
+       drivers miss at most corners. Three rounds of driver designs were
+       tried and none passed, so the LO rows stand in the pending list with
+       their best figures (see the design notes).
+     - lo_timing rows at every corner and at ff_hot with 1.62 V, printing
+       v_on and v_off of both quads; the mismatch row; the rx bench reads
+       its windows at the same thresholds.
+   * - 2
+     - Wiring resistance of 31 to 59 ohm from quad A's switches to their
+       C_bb and C_c, 112 to 115 ohm to the A1 gates and 55 to 58 ohm from the
+       drivers to the switch gates, with I+ and I- 21 ohm apart (confirmed
+       by a resistance extraction and a DC solve of each net).
+     - serious
+     - Core redrawn with each C_bb beside the quad on strapped trunks:
+       2.5 to 2.8 ohm to C_bb, 3.7 to 3.8 ohm to C_c, pairs within 0.19 ohm,
+       1.1 ohm from rf_a. The A1 path (51.8 ohm) and the gate path
+       (28.0 ohm) include the devices' own gate poly and cuts and miss
+       their limits after three drawings; both stand in the pending list.
+     - core_wiring bench and its rows in the core configuration; the
+       cbb_far fault, which moves one C_bb back to a far place.
+   * - 3
+     - Guard rings of the switches, the diodes, the fast-settling switches,
+       M2 and M3 on local interconnect only, tied to ground through the
+       substrate near the drivers' ring.
+     - minor
+     - Every ring tied to vss in metal, the drivers' to their own return,
+       with a grounded tap strip between the drivers and the quad.
+     - Read in the layout script; LVS cannot see it, because Magic joins
+       every substrate tap into one node.
+   * - 4
+     - The gain rises by +0.40 and +2.18 dB at -22 and -18 dBm before it
+       compresses, with no run naming the cause; the model printed no P1dB
+       at two corners.
+     - minor
+     - Cause found: M3 cuts off on the low half-cycles of M2's current once
+       M2's swing passes M3's bias, near -24 dBm at tt, and Z swings up
+       freely. X1, Y1, X2 and the bias move by less than 3 mV. No mend,
+       because more M3 bias changes the ratio that the noise cancellation
+       sets. The model's tables now reach P1dB at every corner.
+     - compression bench, which prints the levels and the currents of M2,
+       M3 and MPZ; ``make record-compression``; model bench.
+   * - 5
+     - The whole check took 188 to 212 CPU minutes, most of it in the
+       extracted core simulated finger by finger (396 devices).
+     - serious
+     - The benches simulate the project's own extraction with the fingers
+       of each device joined (92 devices); the LO timing and M3 transients
+       were shortened.
+     - The clean-clone run of the whole check (README).
+   * - 6
+     - Smaller items: the NF mapping averaged both quads' R_sw; the bench
+       source took the held R_sw; m3_headroom drove X1 from budget numbers;
+       no run put pad or ESD capacitance on rfa or rfb.
+     - minor
+     - Each quad's effective R_sw, weighted by its node's share of the
+       source noise, with the bench source set from it; m3_headroom takes
+       X1's drive from a simulation of the front end at its corner; S11 was
+       recorded with 0 to 300 fF on each RF pin.
+     - nf bench; m3_headroom_mismatch row; ``make record-pad-s11`` (200 fF a
+       pin allowed, with margin).
+
+The findings of the review of the changed plan that concern these repairs
+were checked as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - 13
+     - With the LO chain unchanged, the receiver with an LO generator would
+       draw more than 30 mW; the drivers' redesign was to bring rx_top to
+       about 27 mW at tt.
+     - blocking
+     - Not reached. The drivers are unchanged and the redrawn core's gate
+       wiring (53 to 54 fF a phase) takes rx_top to about 28.9 mW at tt.
+       Every driver variant that narrowed the windows cost 1.4 to 5 mW.
+     - power row at tt (rx bench).
+   * - 14
+     - At the 900 ohm threshold quad A's window grows past 100 ps and its
+       gap falls below zero at ff, 85 C, while ss_cold's window must not
+       shrink.
+     - blocking
+     - Confirmed: at V_off quad A's gap is -25.1 ps at ff_hot and -32.8 ps
+       at ff_hot with 1.62 V, and the window at ss_cold is 85.0 ps. No
+       driver tried closes both ends; listed as pending.
+     - lo_timing rows with the thresholds printed.
+   * - 16
+     - The plan's CPU table sums to about 175 CPU minutes before the LO
+       generator.
+     - serious
+     - The core is simulated with its fingers joined and the short
+       transients cut; the figure of the clean-clone run is in the README.
+     - The clean-clone run of the whole check.

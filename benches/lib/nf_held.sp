@@ -64,19 +64,27 @@ lret rfb 0 1m
 iinj 0 xdut.xcore.x1_0 dc 0 ac 0
 
 * replica switches at the held nodes' DC levels, 1 mV across; vlev_a and vlev_b are
-* set to X1 and X2 after the operating point, and stay there while the gates run
+* set to X1 and X2 after the operating point, and stay there while the gates run. Each
+* quad has a second replica at -1 mV: the gate's charge current enters both alike, so
+* their difference is the channel's alone, even where the gate waveform is still drifting.
 vlev_a ra 0 dc 0
 vrep_ad rad_s ra 1m
 vrep_a_i rad_s ra_x 0
 egate_a rga_e 0 xdut.xcore.ga0 0 1
 vgate_a rga rga_e 0
 xrep_a ra rga 0 0 0 ra_x ra ra ra 0 switch_quad_a
+vrep_and rand_s ra -1m
+vrep_an_i rand_s ran_x 0
+xrep_an ra rga 0 0 0 ran_x ra ra ra 0 switch_quad_a
 vlev_b rb 0 dc 0
 vrep_bd rbd_s rb 1m
 vrep_b_i rbd_s rb_x 0
 egate_b rgb_e 0 xdut.gb0 0 1
 vgate_b rgb rgb_e 0
 xrep_b rb rgb 0 0 0 rb_x rb rb rb 0 switch_quad_b
+vrep_bnd rbnd_s rb -1m
+vrep_bn_i rbnd_s rbn_x 0
+xrep_bn rb rgb 0 0 0 rbn_x rb rb rb 0 switch_quad_b
 
 * balun loss at the port, 225 ohm halves
 vbal bs 0 dc 0 ac 2
@@ -112,12 +120,12 @@ alter @vclk3[pulse] = [ 0 $&vdd_v $&t_d3 $&t_edge_v $&t_edge_v $&t_width $&t_lo_
 let t_start = 3 * t_lo_v
 let t_stop = 6 * t_lo_v
 tran $&t_step_v $&t_stop $&t_start $&t_step_v
-linearize v(xdut.xcore.ga0) v(xdut.gb0) i(vrep_a_i) i(vrep_b_i)
+linearize v(xdut.xcore.ga0) v(xdut.gb0) i(vrep_a_i) i(vrep_b_i) i(vrep_an_i) i(vrep_bn_i)
 let ga0 = v(xdut.xcore.ga0)
 let gb0 = v(xdut.gb0)
 wrdata gates.dat ga0 gb0
-let rsw_eff_a = 1m / (4 * mean(i(vrep_a_i)))
-let rsw_eff_b = 1m / (4 * mean(i(vrep_b_i)))
+let rsw_eff_a = 2m / (4 * mean(i(vrep_a_i) - i(vrep_an_i)))
+let rsw_eff_b = 2m / (4 * mean(i(vrep_b_i) - i(vrep_bn_i)))
 echo "rsw_eff_a = $&rsw_eff_a"
 echo "rsw_eff_b = $&rsw_eff_b"
 set rsw_eff_a_s = "$&rsw_eff_a"

@@ -83,7 +83,7 @@ Run the tests (pytest on the measurement code, then the drawn core's build and `
 
 Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib is needed, Magic for the drawn core and Verilator for the model (`make model` builds it into `build/model/`); `.ci/run` installs the Python packages.
 
-Records too long for CI are make targets whose results land in `doc/records/`, failures too: `make record-model` (the model at tt: gain against IF, S11 across the band, the P1dB sweep, the two-tone spectrum), `make record-two-tone` (the out-of-band two-tone test on transistors at tt, about 1 us after settling) and `make record-nf-if` (the NF estimate from 100 kHz to 20 MHz on transistors at tt). `make datasheet` redraws the datasheet's tables and curves from the last sign-off run and the records.
+Records too long for CI are make targets whose results land in `doc/records/`, failures too: `make record-model` (the model at tt: gain against IF, S11 across the band, the P1dB sweep, the two-tone spectrum), `make record-two-tone` (the out-of-band two-tone test on transistors at tt, about 1 us after settling), `make record-nf-if` (the NF estimate from 100 kHz to 20 MHz on transistors at tt), `make record-compression` (the gain change from -40 to -10 dBm on transistors at tt) and `make record-pad-s11` (S11 at tt and ff_cold with 0 to 300 fF added at each RF pin). `make datasheet` redraws the datasheet's tables and curves from the last sign-off run and the records.
 
 The IP holds no logic, because the four-phase LO is a bench clock, so it has no logic testbench, reset test or OpenROAD flow.
 
@@ -111,10 +111,10 @@ The IP holds no logic, because the four-phase LO is a bench clock, so it has no 
 | a2_stage | xschem | common-gate M2, its 8 pF coupling capacitor and 2 Mohm gate resistor, and the switch that shorts that resistor after power-up |
 | m3_combiner | xschem | native source follower M3 (four devices in series) and its PMOS source |
 | bias | xschem | constant-gm reference with start-up, replica for vb2, mirror for vbp, filtered outputs, and the timer that drives the fast-settling switches (fs) |
-| rx_core | SPICE, Magic | quad A with its drivers and the four amplifier phases; drawn by `layout/rx_core.tcl` |
+| rx_core | SPICE, Magic | quad A with its drivers and the four amplifier phases; drawn by `layout/rx_core.tcl`, simulated as its flat extraction with the fingers of each device joined |
 | rx_frontend | SPICE | rx_core, the LO buffers, quad B with its drivers, the bias |
 | rx_top | SPICE | rx_frontend, C_in and the supply decoupling |
 
-The leaf netlists are built from the schematics by `make netlists` into `build/netlist/`, and the drawn core by `make layout` into `build/layout/` (`make layout-png` redraws `doc/rx_core_layout.png`). The benches are plain ngspice decks in `benches/`, run by signoff at its corners, except the two block design benches `benches/lo_path.sp` (LO path and switches) and `benches/baseband.sp` (one amplifier phase), which are run by plain ngspice from the project root with their corner set in their first lines. The measurement code that turns the waveforms into figures is the Python package `rxmeas/`. The design notes record each failure met and its fix, and the design review keeps the tables of the review findings with the run that covers each.
+The leaf netlists are built from the schematics by `make netlists` into `build/netlist/`, and the drawn core by `make layout` into `build/layout/`, together with its capacitance-only extraction with the fingers of each device joined (`layout/extract.tcl` and `rxmeas.merge`), which the benches simulate (`make layout-png` redraws `doc/rx_core_layout.png`). The benches are plain ngspice decks in `benches/`, run by signoff at its corners, except the two block design benches `benches/lo_path.sp` (LO path and switches) and `benches/baseband.sp` (one amplifier phase), which are run by plain ngspice from the project root with their corner set in their first lines. The measurement code that turns the waveforms into figures is the Python package `rxmeas/`. The design notes record each failure met and its fix, and the design review keeps the tables of the review findings with the run that covers each.
 
 ![Drawn core](doc/rx_core_layout.png)

@@ -183,12 +183,17 @@ dominate at low IF, which is why the M2 gate is coupled through 8 pF from
 and M1P, so that the cancellation can be checked at every corner.
 
 Quad A sits at the A1 input level and uses native nfet_03v3_nvt switches.
-Quad B sits near ground and uses nfet_01v8_lvt switches. Each quad's switches
-conduct above their own threshold, about 55% of VDD for quad A and 30% for
-quad B. The LO path holds each on-window between 85 and 100 ps at that
-threshold, with a gap between adjacent phases. Five inverting stages per phase
-are shared in lo_buffer. lo_driver_a ends each quad A window through a diode
-to the next phase's input, and lo_driver_b narrows the pulse for quad B.
+Quad B sits near ground and uses nfet_01v8_lvt switches. A switch passes
+225 ohm at its V_on and 900 ohm at its V_off, from 0.67 to 0.90 V and from
+0.57 to 0.83 V for quad A across the corners, and from 0.64 to 0.75 V and from
+0.53 to 0.67 V for quad B. The LO rows hold each on-window between 85 and
+100 ps at V_on and the gap between adjacent phases to at least 2.5 ps at
+V_off. Five inverting stages per phase are shared in lo_buffer. lo_driver_a
+ends each quad A window through a diode to the next phase's input, and
+lo_driver_b narrows the pulse for quad B. These drivers meet the LO rows at
+few corners: quad A's adjacent switches conduct together at tt, ss_hot,
+ff_cold and ff_hot, and quad B's windows are short at the slow corners (see
+the results and the pending list).
 
 How the figures are made
 ------------------------

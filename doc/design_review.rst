@@ -359,7 +359,8 @@ one corner, before anything was changed.
      - serious
      - The benches simulate the project's own extraction with the fingers
        of each device joined (92 devices); the LO timing and M3 transients
-       were shortened.
+       were shortened. The whole check took 93.4 CPU minutes and 18.4
+       minutes on 8 cores in a clean-clone run.
      - The clean-clone run of the whole check (README).
    * - 6
      - Smaller items: the NF mapping averaged both quads' R_sw; the bench
@@ -407,6 +408,7 @@ were checked as follows.
      - The plan's CPU table sums to about 175 CPU minutes before the LO
        generator.
      - serious
-     - The core is simulated with its fingers joined and the short
-       transients cut; the figure of the clean-clone run is in the README.
+     - Fixed: the core is simulated with its fingers joined and the short
+       transients cut, and the whole check took 93.4 CPU minutes in a
+       clean-clone run, against 120.
      - The clean-clone run of the whole check.

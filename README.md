@@ -17,57 +17,71 @@ For each phase k the signal reaches the output by two paths: through A1 and the 
 
 ## Results
 
-The receiver core (rx_core: quad A, lo_driver_a and the four amplifier phases) is drawn, and every figure of a bench that contains it comes from its extracted layout (Magic, capacitance only) with the rest of the receiver as schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE netlists above them), in ngspice. The LO timing rows come from a bench of the LO path alone, in which the drawn core's gate and RF wiring (50 and 85 fF) stand as loads. The core gain row comes from the extracted core alone with schematic neighbours. The rows that the specification holds on the model (S11 at the band edges at every corner, out-of-band and in-band IIP3) come from the real-number SystemVerilog model in `model/`, run in Verilator, with its parameters from block simulations at the same corner (the switch resistance from the front end with the extracted core, the port currents and capacitances of one baseband phase from its leaf cells, the extracted wiring of the core from its netlist). The model_check bench compares its conversion gain with one rx transient at every corner. The noise figure is an estimate from `.noise` with the switches held in one phase, mapped through gamma = 2/pi^2 and the harmonic shunt resistance.
+The receiver core (rx_core: quad A, lo_driver_a and the four amplifier phases) is drawn, and every figure of a bench that contains it comes from its extracted layout with the rest of the receiver as schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE netlists above them), in ngspice. The benches simulate the project's own flat Magic extraction of the core (capacitance only), in which the fingers of each device are joined into one device of summed width and nf fingers. The LO timing rows come from a bench of the LO path alone, in which the drawn core's gate and RF wiring (54 and 93 fF) stand as loads, and read each quad's windows at V_on and its gaps at V_off, the gate voltages at which one of its switches, with source and drain at the node's DC level of the corner, passes 225 and 900 ohm. The core's own configuration holds the core gain on the extracted core alone with schematic neighbours, and the wiring rows on Magic's resistance extraction of the drawn core. The rows that the specification holds on the model (S11 at the band edges at every corner, out-of-band and in-band IIP3) come from the real-number SystemVerilog model in `model/`, run in Verilator, with its parameters from block simulations at the same corner (the switch resistance from the front end with the extracted core, the port currents and capacitances of one baseband phase from its leaf cells, the extracted wiring of the core from its netlist). The model_check bench compares its conversion gain with one rx transient at every corner. The noise figure is an estimate from `.noise` with the switches held in one phase, mapped through gamma = 2/pi^2 and the harmonic shunt resistance.
 
-The figures come from `signoff run signoff/rx.toml` and `signoff run signoff/core.toml`, run whole by `.ci/run` on a clean clone of this revision. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and the project corner ff_hot (1.98 V, 85 C, resistors and capacitors high), with LO at 2.44 GHz and the RF tone 10 MHz above it unless stated. The chip's ground is fed through the package (0.5 nH and 0.2 ohm) as both supplies are, and the outputs are loaded on it.
+The figures come from `signoff run signoff/rx.toml` and `signoff run signoff/core.toml`, run whole by `.ci/run` on a clean clone of this revision (the commits after that run change only the documents and the pending list). The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and the project corner ff_hot (1.98 V, 85 C, resistors and capacitors high), with LO at 2.44 GHz and the RF tone 10 MHz above it unless stated. The chip's ground is fed through the package (0.5 nH and 0.2 ohm) as both supplies are, and the outputs are loaded on it.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Conversion gain, weaker of I and Q (dB) | at least 20 | 25.79 | 25.57 | 26.53 | 24.67 | 26.01 |
-| S11, balun included (dB) | at most -8 | -13.8 | -36.4 | -48.0 | -10.4 | -12.0 |
-| S11 with LO at 2.40 and 2.48 GHz (dB) | at most -8, tt | -13.9, -13.9 | | | | |
-| Gain compression at -30 dBm, size (dB) | at most 1 | 0.04 | 0.21 | 0.01 | 0.02 | 0.00 |
-| DSB NF estimate at 10 MHz (dB) | at most 10 | 5.80 | 6.10 | 7.10 | 5.06 | 6.25 |
-| DSB NF estimate in 40 mismatch samples (dB) | 38 of 40 at most 10.5 | | 5.85 to 6.44, 40 of 40 | | | |
-| Power with the LO buffers (mW) | at most 30, tt | 28.57 | | | | |
+| Conversion gain, weaker of I and Q (dB) | at least 20 | 25.73 | 25.44 | 26.28 | 24.69 | 25.97 |
+| S11, balun included (dB) | at most -8 | -13.8 | -31.2 | -35.4 | -10.5 | -12.0 |
+| S11 with LO at 2.40 and 2.48 GHz (dB) | at most -8, tt | -13.5, -13.8 | | | | |
+| Gain compression at -30 dBm, size (dB) | at most 1 | 0.03 | 0.14 | 0.12 | 0.11 | 0.01 |
+| DSB NF estimate at 10 MHz (dB) | at most 10 | 5.81 | 6.13 | 7.13 | 5.10 | 6.29 |
+| DSB NF estimate in 40 mismatch samples (dB) | 38 of 40 at most 10.5 | | 5.99 to 6.39, 40 of 40 | | | |
+| Power with the LO buffers (mW) | at most 30, tt | 28.88 |  |  |  |  |
 | A1 phase margin, phase held off (deg) | at least 45 | 94.0 | 93.0 | 93.4 | 94.8 | 95.6 |
 | Bias settling after a 10 us supply ramp (us) | at most 10 | 0.72 | 1.57 | 1.98 | 0.28 | 0.68 |
-| S11 with LO at 2.40 and 2.48 GHz, worse of the two, model (dB) | at most -8 | -12.5 | -17.8 | -20.2 | -9.8 | -12.2 |
-| Out-of-band IIP3, model (dBm) | at least -6 | 5.9 | 5.6 | 9.5 | 6.2 | 9.1 |
-| Model conversion gain against the transistors, size of the difference (dB) | at most 1 | 0.43 | 0.07 | 0.32 | 0.48 | 0.75 |
+| S11 with LO at 2.40 and 2.48 GHz, worse of the two, model (dB) | at most -8 | -12.6 | -18.4 | -20.9 | -9.9 | -12.3 |
+| Out-of-band IIP3, model (dBm) | at least -6 | 6.0 | 5.7 | 9.6 | 6.2 | 9.1 |
+| Model conversion gain against the transistors, size of the difference (dB) | at most 1 | 0.48 | 0.04 | 0.56 | 0.45 | 0.78 |
 
-The stretch row for the NF estimate at typical (at most 7 dB) reads 5.80 dB, and the stretch row for in-band IIP3 on the model (at least -18 dBm, tones at LO +3 and +5 MHz) reads -7.2 dBm at tt and -13.1 dBm at ss_cold, the worst corner. The model's P1dB is -8.7 dBm at tt, beyond a gain rise of 3 dB near -16 dBm (see the datasheet). At tt the out-of-band two-tone test on transistors (`make record-two-tone`, 1 us read window, extracted core) gives +5.2 dBm against the model's +5.9 dBm. The project's own rows follow, each held at every corner unless stated.
+The stretch row for the NF estimate at typical (at most 7 dB) reads 5.81 dB, and the stretch row for in-band IIP3 on the model (at least -18 dBm, tones at LO +3 and +5 MHz) reads -7.2 dBm at tt and -13.1 dBm at ss_cold, the worst corner. On transistors at tt the gain rises by +0.62 dB at -21 dBm and +2.14 dB at -18 dBm and is still +0.33 dB above its small-signal value at -10 dBm (`make record-compression`), because M3 cuts off on the low half-cycles of M2's current once M2's swing passes M3's bias (see the datasheet). The model's P1dB at each corner is among the readings below. At tt the out-of-band two-tone test on transistors (`make record-two-tone`, 1 us read window, extracted core of the first drawing) gives +5.2 dBm against the model's +5.9 dBm. The project's own rows follow, each held at every corner unless stated.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| DSB NF estimate at 1 MHz, in a BLE channel (dB) | at most 10 | 6.81 | 6.77 | 7.60 | 6.78 | 7.19 |
+| DSB NF estimate at 1 MHz, in a BLE channel (dB) | at most 10 | 6.84 | 6.84 | 7.65 | 6.77 | 7.21 |
 | M3 above a fifth of its quiescent current at -30 dBm, 40 mismatch samples | 38 of 40 | | 40 of 40 | | | |
-| Overshoot above the supply, LO running and stopped (mV) | at most 150 | 40 | 29 | 30 | 48 | 45 |
-| Quad A on-window at 55% of VDD (ps) | 85 to 100 | 94.3 | 86.9 | 88.8 | 93.5 | 97.3 |
-| Quad A gap between adjacent phases (ps) | at least 2.5 | 8.1 | 15.6 | 13.7 | 8.9 | 5.2 |
-| Quad B on-window at 30% of VDD (ps) | 85 to 100 | 96.5 | 94.2 | 91.3 | 96.9 | 98.6 |
-| Quad B gap between adjacent phases (ps) | at least 2.5 | 6.0 | 8.3 | 11.2 | 5.5 | 3.9 |
-| No overlap of adjacent phases, 40 mismatch samples | 38 of 40 | | | | | 40 of 40 |
-| LO input capacitance, Miller part included (fF) | at most 20 | 17.4 | 16.0 | 17.0 | 17.8 | 18.5 |
-| Core gain, S1 to I and Q, drawn core alone (dB) | at least 21.2 | 25.29 | | 25.22 | 24.96 | |
+| Overshoot above the supply, LO running and stopped (mV) | at most 150 | 40 | 30 | 31 | 49 | 45 |
+| Quad A on-window at V_on, smallest (ps) | at least 85 | 106.4 | 84.0 | 95.3 | 107.9 | 119.8 |
+| Quad A on-window at V_on, largest (ps) | at most 100 | 106.5 | 84.2 | 95.5 | 108.0 | 119.8 |
+| Quad A gap between adjacent phases at V_off (ps) | at least 2.5 | -12.3 | 7.8 | -7.9 | -10.5 | -25.2 |
+| Quad B on-window at V_on, smallest (ps) | at least 85 | 87.9 | 72.9 | 73.5 | 93.7 | 96.4 |
+| Quad B on-window at V_on, largest (ps) | at most 100 | 88.0 | 73.1 | 73.6 | 93.9 | 96.4 |
+| Quad B gap between adjacent phases at V_off (ps) | at least 2.5 | 9.4 | 22.6 | 20.1 | 5.5 | 1.1 |
+| Quad A window, smallest and largest, and gap, ff_hot at 1.62 V (ps) | 85 to 100, at least 2.5 | | | | | 123.5, 123.6, -32.8 |
+| Quad B window, smallest and largest, and gap, ff_hot at 1.62 V (ps) | 85 to 100, at least 2.5 | | | | | 91.4, 91.5, 3.5 |
+| No overlap of adjacent phases at V_off, 40 mismatch samples, ff_hot at 1.62 V | 38 of 40 | | | | | 0 of 40 |
+| LO input capacitance, Miller part included (fF) | at most 20 | 17.3 | 15.9 | 16.9 | 17.7 | 18.4 |
+| Core gain, S1 to I and Q, drawn core alone (dB) | at least 21.2 | 25.37 |  | 25.18 | 25.07 |  |
+| Wiring, switch fingers to C_bb, largest (ohm) | at most 5 | 2.77 |  |  |  |  |
+| Wiring, switch fingers to C_c, largest (ohm) | at most 5 | 3.82 |  |  |  |  |
+| Wiring, switch fingers to the A1 gates, largest (ohm) | at most 5 | 51.81 |  |  |  |  |
+| Wiring, difference within the I or Q pair, largest (ohm) | at most 1 | 0.19 |  |  |  |  |
+| Wiring, rf_a pin to the switches (ohm) | at most 3 | 1.11 |  |  |  |  |
+| Wiring, driver to the switch gate fingers, largest (ohm) | at most 10 | 28.05 |  |  |  |  |
 
-The core gain row runs at the three corners of the core's own configuration, where DRC (KLayout deck and Magic's full rules) finds no violation and LVS matches 68 devices and 19 ports. The signed compression is -0.04, -0.21, +0.01, -0.02 and -0.00 dB at the five corners, a negative value being a small gain expansion. The figures below are printed by the rx bench on the extracted core for reading and are held to no limit.
+The core gain and wiring rows run in the core's own configuration, where DRC (KLayout deck and Magic's full rules) finds no violation and LVS matches 68 devices and 19 ports. The wiring rows read Magic's resistance extraction at tt alone, since the drawing sets them. The A1 and gate paths include the devices' own gate poly and cuts up to the middle of each gate, and three drawings missed them (the design notes give each). The LO rows are read at the switches' own thresholds, and the drivers miss them at most corners: quad A's adjacent switches conduct together at tt, ss_hot, ff_cold and ff_hot, and quad B's windows are short at the slow corners. Three rounds of driver designs did not close them. These rows stand in the pending list with their figures. The signed compression is -0.03, -0.14, -0.12, +0.11 and -0.01 dB at the five corners, a negative value being a small gain expansion. The figures below are printed by the rx bench (the last three lines by the noise and model benches) for reading and are held to no limit.
 
 | Reading | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Power with the LO buffers (mW) | 28.6 | 19.7 | 20.7 | 36.0 | 37.7 |
-| vdd_lo share of power | 0.947 | 0.968 | 0.957 | 0.929 | 0.934 |
-| Quad A on-window at 55% of VDD, smallest and largest (ps) | 96.6, 97.9 | 88.9, 91.4 | 88.9, 91.3 | 95.1, 96.0 | 98.5, 99.5 |
-| Quad A gap (ps) | 4.9 | 11.8 | 11.7 | 6.7 | 3.2 |
-| Quad B on-window at 30% of VDD, smallest and largest (ps) | 97.0, 98.1 | 95.0, 96.9 | 89.6, 91.3 | 97.0, 97.8 | 98.0, 99.3 |
-| Quad B gap (ps) | 4.7 | 6.2 | 11.9 | 4.8 | 3.4 |
-| DC drift across the read window (mV) | 0.19 | 0.97 | 1.06 | 0.02 | 0.33 |
-| Effective R_sw of quad A, quad B, noise bench (ohm) | 38.0, 34.5 | 65.5, 55.3 | 71.4, 68.2 | 25.1, 23.5 | 33.6, 29.6 |
-| Share of output noise from M1N and M1P, 10 MHz | 1.6% | 3.7% | 1.3% | 2.2% | 2.7% |
+| Power with the LO buffers (mW) | 28.9 | 19.9 | 20.8 | 36.4 | 38.1 |
+| vdd_lo share of power | 0.948 | 0.967 | 0.956 | 0.931 | 0.936 |
+| Quad A V_on and V_off (V) | 0.855, 0.767 | 0.896, 0.822 | 0.828, 0.716 | 0.883, 0.812 | 0.789, 0.684 |
+| Quad A window at V_on, smallest and largest (ps) | 108.6, 109.5 | 85.9, 87.7 | 95.0, 96.9 | 109.0, 110.3 | 120.4, 121.2 |
+| Quad A gap at V_off (ps) | -14.9 | 4.3 | -9.4 | -12.0 | -26.2 |
+| Quad B V_on and V_off (V) | 0.707, 0.612 | 0.759, 0.678 | 0.738, 0.621 | 0.678, 0.599 | 0.649, 0.536 |
+| Quad B window at V_on, smallest and largest (ps) | 87.8, 88.8 | 72.7, 74.4 | 70.3, 71.8 | 93.4, 94.3 | 95.4, 96.8 |
+| Quad B gap at V_off (ps) | 8.7 | 21.5 | 22.0 | 4.9 | 0.5 |
+| Quad A gate edge, 20 to 80% (ps) | 39.2 | 40.1 | 48.5 | 32.9 | 37.5 |
+| DC drift across the read window (mV) | 0.20 | 1.00 | 1.08 | 0.02 | 0.35 |
+| Effective R_sw of quad A, quad B, noise bench (ohm) | 39.5, 34.6 | 76.7, 56.3 | 77.9, 69.5 | 26.1, 23.5 | 34.4, 29.6 |
+| Share of output noise from M1N and M1P, 10 MHz | 1.8% | 3.8% | 1.7% | 2.1% | 2.9% |
+| Model P1dB (dBm) | -8.6 | -9.5 | -10.6 | -6.6 | -8.4 |
 
-The rx bench reads quad A's window on the drawn core 1 to 3 ps longer than the LO timing bench, whose loads are estimates. The 1.98 V corner is itself above the 1.95 V rating of the 1.8 V devices, and at ff_cold the supplies ring to 2.03 V after an LO stop. At the crossing ff, 85 C, 1.62 V, run once outside CI, quad B's window is 101.9 ps with a 0.55 ps gap. Both are open items.
+The rx bench reads quad A's window on the drawn core 0.6 to 2.2 ps longer than the LO timing bench. An integrator may add up to 200 fF at each of rfa and rfb for pads and ESD: S11 stays at most -8 dB at tt and ff_cold up to about 279 fF a pin (`make record-pad-s11`). The 1.98 V corner is itself above the 1.95 V rating of the 1.8 V devices, and at ff_cold the supplies ring to about 2.03 V after an LO stop, an open item.
 
-Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 30.5 to 33.3 minutes on 8 cores and 188 to 212 CPU minutes on this machine in three clean-clone runs of the same circuits and benches (the last, 32.0 and 193), of which the model and model_check benches (one rx transient at each corner) take about 45, an estimate from the time of single runs.
+Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 18.4 minutes on 8 cores and 93.4 CPU minutes (user plus sys) in that clean-clone run, against 188 to 212 CPU minutes before the core was simulated with its fingers joined. The plan's budget is 120 CPU minutes.
 
 ## Use
 

@@ -781,6 +781,26 @@ Wiring resistance of the first drawing
    core_wiring bench reads 2.5 to 2.8 ohm to C_bb, 3.7 to 3.8 ohm to C_c,
    pairs within 0.19 ohm and 1.1 ohm from the rf_a pin.
 
+Receiver on the resistance extraction
+   The rx bench was run once at tt with Magic's resistance extraction of the
+   redrawn core as the core's netlist (signoff sim, 111 CPU minutes, outside
+   CI) and compared with the capacitance-only extraction of the same drawing,
+   finger by finger:
+
+   ==========================  ===================  ====================
+   Figure at tt                Capacitance only     With wire resistance
+   ==========================  ===================  ====================
+   Conversion gain (dB)        25.78                25.57
+   S11 (dB)                    -13.91               -14.43
+   Quad A gate edge (ps)       39.2                 44.9
+   Power (mW)                  28.91                28.26
+   ==========================  ===================  ====================
+
+   The first drawing read 0.47 dB less gain and an 11.4 ps slower edge. The
+   redrawn core halves both, but the gain is still 0.21 dB low and the edge
+   5.7 ps slow, because the gate path's 28 ohm (the wiring_gate row) drives
+   about 0.27 pF of gate. It stands in the pending list with the gate path.
+
 Substrate ties on local interconnect only
    The rings of quad A's switches, the diode devices, the fast-settling
    switches, M2 and M3 were drawn on local interconnect with no contacts to

@@ -79,7 +79,7 @@ The core gain and wiring rows run in the core's own configuration, where DRC (KL
 | Share of output noise from M1N and M1P, 10 MHz | 1.8% | 3.8% | 1.7% | 2.1% | 2.9% |
 | Model P1dB (dBm) | -8.6 | -9.5 | -10.6 | -6.6 | -8.4 |
 
-The rx bench reads quad A's window on the drawn core 0.6 to 2.2 ps longer than the LO timing bench. An integrator may add up to 200 fF at each of rfa and rfb for pads and ESD: S11 stays at most -8 dB at tt and ff_cold up to about 279 fF a pin (`make record-pad-s11`). The 1.98 V corner is itself above the 1.95 V rating of the 1.8 V devices, and at ff_cold the supplies ring to about 2.03 V after an LO stop, an open item.
+The rx bench reads quad A's window on the drawn core 0.6 to 2.2 ps longer than the LO timing bench. An integrator may add up to 200 fF at each of rfa and rfb for pads and ESD: S11 stays at most -8 dB at tt and ff_cold up to about 279 fF a pin (`make record-pad-s11`). An rx run at tt on Magic's resistance extraction of the redrawn core (outside CI) reads 0.21 dB less gain, S11 0.5 dB lower and a quad A gate edge 5.7 ps slower than the capacitance-only extraction, an open item with the gate path. The 1.98 V corner is itself above the 1.95 V rating of the 1.8 V devices, and at ff_cold the supplies ring to about 2.03 V after an LO stop, an open item.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 18.4 minutes on 8 cores and 93.4 CPU minutes (user plus sys) in that clean-clone run, against 188 to 212 CPU minutes before the core was simulated with its fingers joined. The plan's budget is 120 CPU minutes.
 

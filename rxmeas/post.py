@@ -7,8 +7,8 @@ from rxmeas.lo import (held_resistance, lo_timing_figures, quad_thresholds,
                        quad_timing_figures, threshold_figures)
 from rxmeas.noise import device_densities, dsb_nf_db, held_noise, held_switch_noise, node_shares
 from rxmeas.netlist import read_subckt, transistors
-from rxmeas.transient import (admittance, available_power_dbm, compression, constant, conversion_gain,
-                              dc_drift, lo_stop, power, reflection, window)
+from rxmeas.transient import (available_power_dbm, compression, constant, conversion_gain, dc_drift,
+                              input_match, lo_stop, power, window)
 
 RX_COLUMNS = ["time", "port", "ref", "out_ip", "out_in", "out_qp", "out_qn", "s1", "s2", "is1", "is2",
               "ga0", "ga1", "ga2", "ga3", "gb0", "gb1", "gb2", "gb3", "idd", "iddlo",
@@ -53,11 +53,7 @@ def rx(arguments):
     window(time, [f_lo, f_rf, f_if])
 
     figures = conversion_gain(data, f_if)
-    figures["s11_db"] = reflection(time, data["port"], data["ref"], f_rf)["s11_db"]
-    for half in ("s1", "s2"):
-        y = admittance(time, data[half], data["i" + half], f_rf)
-        figures[f"y_{half}_re_ms"] = 1e3 * y.real
-        figures[f"y_{half}_im_ms"] = 1e3 * y.imag
+    figures.update(input_match(data, f_rf))
     figures.update(power(time, data["vdd"], data["idd"], data["iddlo"], [f_lo, f_if]))
 
     thresholds = quad_thresholds(directory)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from rxmeas import MeasurementError
 from rxmeas.files import environment, print_figures, read_scalars, read_text, read_wrdata, run_directory
-from rxmeas.transient import admittance, reflection, window
+from rxmeas.transient import input_match, window
 
 SPECTRUM_COLUMNS = ["frequency_hz", "i_dbv", "q_dbv"]
 SPECTRUM_STEP_HZ = 1e6
@@ -87,6 +87,18 @@ def cpu_time(path):
         raise MeasurementError(f"{path}: last line {lines[-1]!r} is not 'user system wall'")
     user, system, wall = (number(field, str(path)) for field in fields)
     return {"cpu_minutes": (user + system) / 60, "wall_minutes": wall / 60}
+
+
+def provenance(describe_runs_now, time_path, failures, unknown="an unknown corner and netlist"):
+    """Where the runs were made and their CPU and wall minutes; a failure to read either is
+    added to failures and leaves the unknown description or no times."""
+    description, times = unknown, {}
+    try:
+        description = describe_runs_now() or unknown
+        times = cpu_time(time_path)
+    except MeasurementError as error:
+        failures.append(str(error))
+    return description, times
 
 
 def failure_reason(status, log):
@@ -250,12 +262,7 @@ def nf_record(arguments):
         reason = failure_reason(arguments.status, arguments.log) if arguments.status else "no value printed"
         failures.append(f"no NF at f_if = {', '.join(f'{point:g}' for point in missing)} Hz ({reason})")
 
-    description, times = "an unknown corner and netlist", {}
-    try:
-        description = describe_runs(run_folders(arguments.runs))
-        times = cpu_time(arguments.time)
-    except MeasurementError as error:
-        failures.append(str(error))
+    description, times = provenance(lambda: describe_runs(run_folders(arguments.runs)), arguments.time, failures)
 
     comments = [header(arguments.kind, description)]
     comments += [f"failed: {failure}" for failure in failures]
@@ -314,13 +321,8 @@ def compression_record(arguments):
         reason = failure_reason(arguments.status, arguments.log) if arguments.status else "no value printed"
         failures.append(f"no gain change at {', '.join(f'{level:g}' for level in missing)} dBm ({reason})")
 
-    description, times = "an unknown corner and netlist", {}
-    try:
-        if points:
-            description = describe_runs(run for run, _ in points.values())
-        times = cpu_time(arguments.time)
-    except MeasurementError as error:
-        failures.append(str(error))
+    description, times = provenance(
+        lambda: describe_runs(run for run, _ in points.values()) if points else None, arguments.time, failures)
 
     comments = [header(arguments.kind, description)]
     comments += [f"failed: {failure}" for failure in failures]
@@ -346,12 +348,7 @@ def pad_point(arguments):
     f_rf = f_lo + f_if
     data = read_wrdata(directory / "pad_s11.dat", PAD_COLUMNS)
     window(data["time"], [f_lo, f_rf, f_if])
-    figures = {"s11_db": reflection(data["time"], data["port"], data["ref"], f_rf)["s11_db"]}
-    for half in ("s1", "s2"):
-        y = admittance(data["time"], data[half], data["i" + half], f_rf)
-        figures[f"y_{half}_re_ms"] = 1e3 * y.real
-        figures[f"y_{half}_im_ms"] = 1e3 * y.imag
-    print_figures(figures)
+    print_figures(input_match(data, f_rf))
     return []
 
 
@@ -405,16 +402,15 @@ def pad_record(arguments):
         except MeasurementError as error:
             failures.append(f"{corner}: {error}")
 
-    description, times = "an unknown netlist", {}
-    try:
-        if points:
-            cells = {netlist_of(run) for run, _, _ in points}
-            if len(cells) != 1:
-                raise MeasurementError(f"the runs differ in netlist: {'; '.join(sorted(cells))}")
-            description = f"{' and '.join(PAD_CORNERS)}, {cells.pop()}"
-        times = cpu_time(arguments.time)
-    except MeasurementError as error:
-        failures.append(str(error))
+    def pad_runs():
+        if not points:
+            return None
+        cells = {netlist_of(run) for run, _, _ in points}
+        if len(cells) != 1:
+            raise MeasurementError(f"the runs differ in netlist: {'; '.join(sorted(cells))}")
+        return f"{' and '.join(PAD_CORNERS)}, {cells.pop()}"
+
+    description, times = provenance(pad_runs, arguments.time, failures, unknown="an unknown netlist")
 
     comments = [header(arguments.kind, description)]
     comments += [f"failed: {failure}" for failure in failures]

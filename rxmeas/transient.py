@@ -151,6 +151,18 @@ def admittance(time, voltage, current, f_rf):
     return tone(time, current, f_rf) / v
 
 
+def input_match(data, f_rf):
+    """S11 at the port bridge and each half's admittance in mS, from the port, ref, s1, s2,
+    is1 and is2 columns of one transient."""
+    time = data["time"]
+    figures = {"s11_db": reflection(time, data["port"], data["ref"], f_rf)["s11_db"]}
+    for half in ("s1", "s2"):
+        y = admittance(time, data[half], data["i" + half], f_rf)
+        figures[f"y_{half}_re_ms"] = 1e3 * y.real
+        figures[f"y_{half}_im_ms"] = 1e3 * y.imag
+    return figures
+
+
 def power(time, vdd, idd, iddlo, frequencies):
     count = window(time, frequencies)
     main = float(np.mean(vdd[:count] * idd[:count]))

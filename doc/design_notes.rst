@@ -484,7 +484,7 @@ Fingers joined in the simulated core
    labelled in the layout, because Magic names every other net after its
    position. With this, a sixteen-period settling and a T/400 grid in the LO
    timing bench and a 25 ns settling of the M3 bench's front end, the whole
-   check took 93.4 and 116.2 CPU minutes (18.4 and 20.6 minutes on 8 cores)
+   check took 93.4 to 116.2 CPU minutes (18.4 and 20.6 minutes on 8 cores)
    in two clean-clone runs of the same benches. A largest step of 12 ps instead of 8 ps in the rx transient was
    tried and dropped, since it moved S11 at tt by 1 dB and the Q gain by
    0.17 dB.

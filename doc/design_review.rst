@@ -359,8 +359,8 @@ one corner, before anything was changed.
      - serious
      - The benches simulate the project's own extraction with the fingers
        of each device joined (92 devices); the LO timing and M3 transients
-       were shortened. The whole check took 93.4 and 116.2 CPU minutes
-       (18.4 and 20.6 minutes on 8 cores) in two clean-clone runs.
+       were shortened. The whole check took 93.4 to 116.2 CPU minutes
+       (18.4 to 20.6 minutes on 8 cores) in three clean-clone runs.
      - The clean-clone run of the whole check (README).
    * - 6
      - Smaller items: the NF mapping averaged both quads' R_sw; the bench
@@ -409,6 +409,6 @@ were checked as follows.
        generator.
      - serious
      - Fixed: the core is simulated with its fingers joined and the short
-       transients cut, and the whole check took 93.4 and 116.2 CPU minutes
-       in two clean-clone runs, against 120.
+       transients cut, and the whole check took 93.4 to 116.2 CPU minutes
+       in three clean-clone runs, against 120.
      - The clean-clone run of the whole check.

@@ -132,10 +132,15 @@ Operating conditions
        up to 279 fF a pin, read between the 200 and 300 fF points of the
        record below, so 200 fF is quoted with margin.
 
-There is no trim, so every figure is untrimmed. After power-up the bias holds
-its fast-settling signal fs high for a few microseconds, which shorts the large
-resistors at the M2 gates and in the bias filters. The bias settles within the
-time of the start-up row after the supply ramp.
+There is no trim, so every figure is untrimmed. After a 10 us supply ramp the
+bias holds its fast-settling signal fs high until 4.6 to 20 us after the ramp
+across the corners and crossings (startup bench), which shorts the large
+resistors at the M2 gates and in the bias filters. The start-up row reads the
+reference current, each M2 current and a copy of one Z source to 5% of their
+final values, which they reach before fs falls. After a slower ramp (1 ms) fs
+does not rise, the M2 gates settle through R_b and C_c (16 us), and the bias
+misses the start-up row's time. A supply dip does not raise fs again (startup
+bench with a 1 ms ramp, and with a 2 us dip to 0 V, run once outside CI).
 
 Operating principle
 -------------------
@@ -362,7 +367,10 @@ Model against transistors
    -10 dBm, while X1, Y1, X2 and the bias move by less than 3 mV. The gain
    falls only once MPZ leaves saturation at the top of the swing (its least
    current is 25 uA at -15 dBm and 1 uA at -10 dBm). This is the current
-   limit of a class-A follower, 6 dB above the compression row's input. The
+   limit of a class-A follower, 6 dB above the compression row's input at
+   tt. At ss_cold M3 carries less current, so the margin is smaller, and
+   under mismatch the weakest of the four M3 devices can reach its limit at
+   the compression row's input, while the compression row still holds. The
    model's P1dB is -8.6 dBm at tt, -9.5 at ss_cold, -10.6 at ss_hot, -6.6 at
    ff_cold and -8.4 at ff_hot (model bench, signoff sim).
 

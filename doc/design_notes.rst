@@ -291,8 +291,8 @@ In-channel noise from the M2 gate bias
 Slow bias nodes after power-up
    With C_c and R_b at 16 us and the vbp filter at 5 us, the bias would
    settle some 30 us after a 10 us supply ramp. The bias cell now holds a
-   fast-settling signal fs high for a few microseconds after the supply is
-   up (an RC timer of 2 Mohm and 8 pF into three inverters), and fs shorts
+   fast-settling signal fs high until 4.6 to 20 us after a 10 us supply
+   ramp (an RC timer of 2 Mohm and 8 pF into three inverters), and fs shorts
    R_b at each M2 gate and the two filter resistors. Three faults were met
    on the way, each in the startup bench. The timer's first inverter had a
    standard PMOS, whose threshold near 1 V let the NMOS win at low supply,
@@ -304,10 +304,10 @@ Slow bias nodes after power-up
    0 V, which hardly conducts with vbp near 0.45 V at ss_cold; it is an
    NMOS driven by fs. With a 1 Mohm timer resistor, fs fell only 0.35 us
    after the ramp at ss, -20 C, 1.62 V with res and cap low, and the bias
-   took 14.1 us to settle; at 2 Mohm fs falls 4.6 to 20 us after the ramp
-   across the corners and crossings. Settling is now at most 2.0 us after
-   the ramp, read in current (signoff sim, startup bench, the four corners
-   and four crossings, schematic).
+   took 14.1 us to settle, hence the 2 Mohm resistor. Settling is now at
+   most 2.0 us after the ramp, read in current, and fs falls at the times
+   above (signoff sim, startup bench, the four corners and four crossings,
+   schematic).
 
 Start-up read on the wrong nodes
    The startup bench watched vb2 and vbp at 5% of their voltage (36 mV at
@@ -643,8 +643,10 @@ Gain rise before compression
    by 64 mV at -18 dBm) and the fundamental grows, until MPZ leaves
    saturation at the top of the swing (least current 25 uA at -15 dBm). It
    is the current limit of the class-A follower, 6 dB above the compression
-   row, and is not mended, because more M3 bias changes the ratio
-   gm2/gm3 that the noise cancellation sets.
+   row at tt; at ss_cold M3 carries less current and the margin is smaller,
+   and under mismatch the weakest M3 of a receiver can reach it at the
+   compression row's input. It is not mended, because more M3 bias changes
+   the ratio gm2/gm3 that the noise cancellation sets.
 
 M3 headroom from budget numbers
    The m3_headroom bench drove X1 through a 300 ohm source with a port to X1

@@ -251,12 +251,10 @@ checked against the runs named in the last column.
        every corner. X2 sitting 20 mV above the grounded replica would take
        most of I_M3.
      - blocking
-     - Not confirmed. M2 runs at 75 to 125 uA, and M3 keeps at least 35% of
-       its quiescent current through the cycle in 40 of 40 samples at
-       ss_cold. The compression row on the receiver is at most 0.21 dB, with
-       X2 at 8 to 28 mV. The replica still returns to ground, so X2's level
-       is a systematic loss of I_M3 that the corners include.
-     - compression row at every corner; m3_headroom_mismatch row.
+     - Confirmed at ss_cold under mismatch on the whole receiver: the
+       weakest M3 falls below a fifth of its current at -30 dBm in some
+       samples. The compression row holds at every corner.
+     - compression row at every corner; open item m3_headroom_receiver.
    * - 2
      - The diode cannot end quad A's window against the driver's pull-up,
        which is still on while the next phase starts, so adjacent phases

@@ -31,7 +31,7 @@ The figures come from `signoff run signoff/rx.toml` and `signoff run signoff/cor
 | DSB NF estimate in 40 mismatch samples (dB) | 38 of 40 at most 10.5 | | 5.99 to 6.39, 40 of 40 | | | |
 | Power with the LO buffers (mW) | at most 30, tt | 28.88 |  |  |  |  |
 | A1 phase margin, phase held off (deg) | at least 45 | 94.0 | 93.0 | 93.4 | 94.8 | 95.6 |
-| Bias settling after a 10 us supply ramp (us) | at most 10 | 0.72 | 1.57 | 1.98 | 0.28 | 0.68 |
+| Bias currents within 5% after a 10 us supply ramp (us) | at most 10 | 0.72 | 1.57 | 1.98 | 0.28 | 0.68 |
 | S11 with LO at 2.40 and 2.48 GHz, worse of the two, model (dB) | at most -8 | -12.6 | -18.4 | -20.9 | -9.9 | -12.3 |
 | Out-of-band IIP3, model (dBm) | at least -6 | 6.0 | 5.7 | 9.6 | 6.2 | 9.1 |
 | Model conversion gain against the transistors, size of the difference (dB) | at most 1 | 0.48 | 0.04 | 0.56 | 0.45 | 0.78 |
@@ -41,7 +41,7 @@ The stretch row for the NF estimate at typical (at most 7 dB) reads 5.81 dB, and
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | DSB NF estimate at 1 MHz, in a BLE channel (dB) | at most 10 | 6.84 | 6.84 | 7.65 | 6.77 | 7.21 |
-| M3 above a fifth of its quiescent current at -30 dBm, 40 mismatch samples | 38 of 40 | | 40 of 40 | | | |
+| M3 above a fifth of its quiescent current at -30 dBm, 40 mismatch samples, one baseband phase with ideal gate pulses | 38 of 40 | | 40 of 40 | | | |
 | Overshoot above the supply, LO running and stopped (mV) | at most 150 | 40 | 30 | 31 | 49 | 45 |
 | Quad A on-window at V_on, smallest (ps) | at least 85 | 106.4 | 84.0 | 95.3 | 107.9 | 119.8 |
 | Quad A on-window at V_on, largest (ps) | at most 100 | 106.5 | 84.2 | 95.5 | 108.0 | 119.8 |
@@ -61,7 +61,7 @@ The stretch row for the NF estimate at typical (at most 7 dB) reads 5.81 dB, and
 | Wiring, rf_a pin to the switches (ohm) | at most 3 | 1.11 |  |  |  |  |
 | Wiring, driver to the switch gate fingers, largest (ohm) | at most 10 | 28.05 |  |  |  |  |
 
-The core gain and wiring rows run in the core's own configuration, where DRC (KLayout deck and Magic's full rules) finds no violation and LVS matches 68 devices and 19 ports. The wiring rows read Magic's resistance extraction at tt alone, since the drawing sets them. The A1 and gate paths include the devices' own gate poly and cuts up to the middle of each gate, and three drawings missed them (the design notes give each). The LO rows are read at the switches' own thresholds, and the drivers miss them at most corners: quad A's adjacent switches conduct together at tt, ss_hot, ff_cold and ff_hot, and quad B's windows are short at the slow corners. Three rounds of driver designs did not close them. These rows stand in the pending list with their figures. The signed compression is -0.03, -0.14, -0.12, +0.11 and -0.01 dB at the five corners, a negative value being a small gain expansion. The figures below are printed by the rx bench (the last three lines by the noise and model benches) for reading and are held to no limit.
+The M3 row's figure comes from one baseband phase clocked by ideal gate pulses, which reads M3's current above the receiver's at the slow corners. On the whole receiver at ss_cold M3 falls below a fifth of its current at -30 dBm in some mismatch samples, which fail the row's condition, while the compression row holds at every corner (compression bench with each M3 device probed, 16 fixed-seed samples, run once outside CI; an open item in the pending list). The core gain and wiring rows run in the core's own configuration, where DRC (KLayout deck and Magic's full rules) finds no violation and LVS matches 68 devices and 19 ports. The wiring rows read Magic's resistance extraction at tt alone, since the drawing sets them. The A1 and gate paths include the devices' own gate poly and cuts up to the middle of each gate, and three drawings missed them (the design notes give each). The LO rows are read at the switches' own thresholds, and the drivers miss them at most corners: quad A's adjacent switches conduct together at tt, ss_hot, ff_cold and ff_hot, and quad B's windows are short at the slow corners. Three rounds of driver designs did not close them. These rows stand in the pending list with their figures. The signed compression is -0.03, -0.14, -0.12, +0.11 and -0.01 dB at the five corners, a negative value being a small gain expansion. The figures below are printed by the rx bench (the last three lines by the noise and model benches) for reading and are held to no limit.
 
 | Reading | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

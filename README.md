@@ -61,7 +61,7 @@ The stretch row for the NF estimate at typical (at most 7 dB) reads 5.81 dB, and
 | Wiring, rf_a pin to the switches (ohm) | at most 3 | 1.11 |  |  |  |  |
 | Wiring, driver to the switch gate fingers, largest (ohm) | at most 10 | 28.05 |  |  |  |  |
 
-The M3 row's figure comes from one baseband phase clocked by ideal gate pulses, which reads M3's current above the receiver's at the slow corners. On the whole receiver at ss_cold M3 falls below a fifth of its current at -30 dBm in some mismatch samples, which fail the row's condition, while the compression row holds at every corner (compression bench with each M3 device probed, 16 fixed-seed samples, run once outside CI; an open item in the pending list). The core gain and wiring rows run in the core's own configuration, where DRC (KLayout deck and Magic's full rules) finds no violation and LVS matches 68 devices and 19 ports. The wiring rows read Magic's resistance extraction at tt alone, since the drawing sets them. The A1 and gate paths include the devices' own gate poly and cuts up to the middle of each gate, and three drawings missed them (the design notes give each). The LO rows are read at the switches' own thresholds, and the drivers miss them at most corners: quad A's adjacent switches conduct together at tt, ss_hot, ff_cold and ff_hot, and quad B's windows are short at the slow corners. Three rounds of driver designs did not close them. These rows stand in the pending list with their figures. The signed compression is -0.03, -0.14, -0.12, +0.11 and -0.01 dB at the five corners, a negative value being a small gain expansion. The figures below are printed by the rx bench (the last three lines by the noise and model benches) for reading and are held to no limit.
+The M3 row's figure comes from one baseband phase clocked by ideal gate pulses, which reads M3's current above the receiver's at the slow corners. On the whole receiver at ss_cold M3 falls below a fifth of its current at -30 dBm in some mismatch samples, which fail the row's condition, while the compression row holds at every corner (compression bench with each M3 device probed, extracted core, rest schematic, 16 fixed-seed samples, run once outside CI; an open item in the pending list). The core gain and wiring rows run in the core's own configuration, where DRC (KLayout deck and Magic's full rules) finds no violation and LVS matches 68 devices and 19 ports. The wiring rows read Magic's resistance extraction at tt alone, since the drawing sets them. The A1 and gate paths include the devices' own gate poly and cuts up to the middle of each gate, and three drawings missed them (the design notes give each). The LO rows are read at the switches' own thresholds, and the drivers miss them at most corners: quad A's adjacent switches conduct together at tt, ss_hot, ff_cold and ff_hot, and quad B's windows are short at the slow corners. Three rounds of driver designs did not close them. These rows stand in the pending list with their figures. The signed compression is -0.03, -0.14, -0.12, +0.11 and -0.01 dB at the five corners, a negative value being a small gain expansion. The figures below are printed by the rx bench (the last three lines by the noise and model benches) for reading and are held to no limit.
 
 | Reading | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

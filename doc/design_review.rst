@@ -406,7 +406,7 @@ were checked as follows.
      - The plan's CPU table sums to about 175 CPU minutes before the LO
        generator.
      - serious
-     - Fixed: the core is simulated with its fingers joined and the short
-       transients cut, and the whole check took 93.4 to 116.2 CPU minutes
-       in three clean-clone runs, against 120.
+     - The core is simulated with its fingers joined and the short
+       transients cut. Clean-clone runs of the whole check took 93.4 to
+       124.0 CPU minutes against 120, the last above it; listed as open.
      - The clean-clone run of the whole check.

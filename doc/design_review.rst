@@ -408,5 +408,5 @@ were checked as follows.
      - serious
      - The core is simulated with its fingers joined and the short
        transients cut. Clean-clone runs of the whole check took 93.4 to
-       124.0 CPU minutes against 120, the last above it; listed as open.
+       124.0 CPU minutes against 120, one of them above it; listed as open.
      - The clean-clone run of the whole check.

@@ -81,7 +81,7 @@ The M3 row's figure comes from one baseband phase clocked by ideal gate pulses, 
 
 The rx bench reads quad A's window on the drawn core 0.6 to 2.2 ps longer than the LO timing bench. An integrator may add up to 200 fF at each of rfa and rfb for pads and ESD: S11 stays at most -8 dB at tt and ff_cold up to about 279 fF a pin (`make record-pad-s11`). An rx run at tt on Magic's resistance extraction of the redrawn core (outside CI) reads 0.21 dB less gain, S11 0.5 dB lower and a quad A gate edge 5.7 ps slower than the capacitance-only extraction, an open item with the gate path. The 1.98 V corner is itself above the 1.95 V rating of the 1.8 V devices, and at ff_cold the supplies ring to about 2.03 V after an LO stop, an open item.
 
-Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 105.5, 115.8 and 124.0 CPU minutes (user plus sys; 19.0, 19.4 and 20.6 minutes on 8 cores) in three clean-clone runs of the last code revision, the later two after changes to the documents alone, whose figures match the tables within 0.06 dB, and 93.4 to 116.2 CPU minutes in two runs before it (18.4 minutes and 93.4 in the run that the tables come from), against 188 to 212 CPU minutes before the core was simulated with its fingers joined. The plan's budget is 120 CPU minutes, which the last run exceeded; it stands in the pending list.
+Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints. The whole check took 105.5, 115.8, 124.0 and 111.0 CPU minutes (user plus sys; 19.0, 19.4, 20.6 and 18.6 minutes on 8 cores) in four clean-clone runs of the last code revision, the later three after changes to the documents alone, whose figures match the tables within 0.06 dB, and 93.4 to 116.2 CPU minutes in two runs before it (18.4 minutes and 93.4 in the run that the tables come from), against 188 to 212 CPU minutes before the core was simulated with its fingers joined. The plan's budget is 120 CPU minutes, which the third of them exceeded; it stands in the pending list.
 
 ## Use
 
